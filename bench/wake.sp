@@ -1,0 +1,53 @@
+NILDA wake-up from power-down with a -40 dBm tone
+* -----------------------------------------------------------------------------
+* wake.sp   wake-up from power-down, sequencer in d_cosim
+* -----------------------------------------------------------------------------
+
+.include ../netlist/nilda.sp
+.include board.inc
+.include $ROOT/bench/nilda_seq.inc
+.options method=gear reltol=1e-4
+
+* supplies
+Vdd     vdd     0      {vdd}
+Vddd    vddd    0      {vddd}
+Xiref   vdd     iref   nilda_iref
+
+* sequencer: 40 MHz clock, reset held through the operating point
+Vclk    clk     0      pulse(0 {vddd} 5n 200p 200p 12.3n 25n)
+Vrst    rstn    0      pwl(0 0 50n 0 50.2n {vddd})
+Vwake   wake    0      pwl(0 0 100n 0 100.2n {vddd})
+Xseq    vddd 0 clk rstn wake en pre ready   nilda_seq_drv
+
+* -40 dBm available from 50 ohm: 6.325 mV open-circuit amplitude
+Vs      vs      0      dc 0 sin(0 6.325m 2.45g)
+Rs      vs      rfin_b 50
+Xlg     rfin_b  rfin   nilda_lg
+RL      rfout   0      50
+
+Xdut    vdd 0 rfin rfout iref en pre   nilda
+
+.control
+set num_threads=1
+save v(vs) v(rfout) v(en) v(pre) v(xdut.xcore.vcas) v(xdut.xcore.vg1) v(xdut.xcore.vg3) v(xdut.xcore.g1) v(xdut.xcore.g3)
+tran 10p 1.7u 0 10p
+
+* bias nodes once settled
+meas tran en_before_v avg v(en)               from=0     to=100n
+meas tran vcas_v      avg v(xdut.xcore.vcas)  from=1.6u  to=1.7u
+meas tran vg1_v       avg v(xdut.xcore.vg1)   from=1.6u  to=1.7u
+meas tran vg3_v       avg v(xdut.xcore.vg3)   from=1.6u  to=1.7u
+meas tran g1_v        avg v(xdut.xcore.g1)    from=1.6u  to=1.7u
+meas tran g3_v        avg v(xdut.xcore.g3)    from=1.6u  to=1.7u
+let en_before_mv = en_before_v*1e3
+echo "en_before_mv = $&en_before_mv"
+echo "vcas_final_v = $&vcas_v"
+echo "vg1_final_v = $&vg1_v"
+echo "vg3_final_v = $&vg3_v"
+
+* record for meas.wake_post
+linearize v(en) v(vs) v(rfout)
+wrdata wake.dat v(en) v(vs) v(rfout)
+.endc
+
+.end

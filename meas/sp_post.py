@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# sp_post.py  S-parameter figures from the sp bench's Touchstone files
+# ----------------------------------------------------------------------------
+
+from meas.post import main_guard, print_figure, run_folder
+from meas.sparams import band_figures, stability_figure
+from meas.sweep import Sweep
+from meas.touchstone import read_network
+
+
+# the sweeps of bench/sp.sp
+BAND       = Sweep(2.40e9, 2.48e9, 17)
+WIDE       = Sweep(0.1e9, 10e9, 1981)
+GAIN_POINT = 2.45e9
+
+
+def sp_figures(folder):
+    band = read_network(folder / "band.s2p", BAND)
+    wide = read_network(folder / "wide.s2p", WIDE)
+    figures = band_figures(band.s, BAND.index_of(GAIN_POINT))
+    figures.update(stability_figure(wide.s))
+    return figures
+
+
+def main():
+    figures = sp_figures(run_folder())
+    for name in ("s21_db", "s11_db", "s22_db", "mu_min"):
+        print_figure(name, figures[name])
+
+
+if __name__ == "__main__":
+    main_guard(main)

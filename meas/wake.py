@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# wake.py  wake-up time and settled gain from a transient record
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasurementError
+
+
+TONE            = 2.45e9
+WINDOW_PERIODS  = 10
+SAMPLES_PERIOD  = 32
+TAIL_WINDOW     = 100e-9
+TAIL_FLATNESS   = 0.05
+SETTLE_BAND     = 1.0
+
+
+@dataclass(frozen=True)
+class WakeResult:
+    gain_db:   float
+    t_wake_ns: float
+
+
+def read_wake_data(path):
+    """Time, v(en), v(vs), v(rfout) from `wrdata wake.dat v(en) v(vs) v(rfout)`.
+
+    wrdata writes a time column before each vector (six columns, no header);
+    after linearize the step is uniform."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 6:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected 6")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
+    if len(rows) < 3:
+        raise MeasurementError(f"{path} holds {len(rows)} lines")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is NaN or infinite")
+
+    time = table[:, 0]
+    if not (np.array_equal(time, table[:, 2]) and np.array_equal(time, table[:, 4])):
+        raise MeasurementError(f"{path}: the time columns differ")
+    check_uniform(time)
+    return time, table[:, 1], table[:, 3], table[:, 5]
+
+
+def check_uniform(time):
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise MeasurementError("time does not rise strictly")
+    mean = (time[-1] - time[0]) / (len(time) - 1)
+    if np.max(np.abs(step - mean)) > 1e-3 * mean:
+        raise MeasurementError("time step is not uniform (linearize missing)")
+
+
+def enable_edge(time, enable, vdd):
+    """Time of EN's last rising 50% crossing, after which EN stays high."""
+    threshold = vdd / 2
+    high = enable >= threshold
+    rising  = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    if rising.size == 0:
+        raise MeasurementError("EN has no rising edge through vdd/2")
+    index = rising[-1]
+    if falling.size and falling[-1] > index:
+        raise MeasurementError("EN falls after its last rising edge")
+    fraction = (threshold - enable[index]) / (enable[index + 1] - enable[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period_sums(time, signals, tone):
+    """Per-period DFT terms at the tone, on a grid of whole periods ending at the record's end.
+
+    Each signal is resampled to SAMPLES_PERIOD points a period by linear
+    interpolation; both channels see the same interpolation loss, so it
+    cancels in the gain."""
+    period = 1.0 / tone
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < WINDOW_PERIODS:
+        raise MeasurementError("record is shorter than one envelope window")
+    start = time[-1] - periods * period
+    grid = start + np.arange(periods * SAMPLES_PERIOD) * (period / SAMPLES_PERIOD)
+    carrier = np.exp(-2j * np.pi * tone * grid)
+    sums = []
+    for signal in signals:
+        resampled = np.interp(grid, time, signal)
+        terms = (resampled * carrier).reshape(periods, SAMPLES_PERIOD)
+        sums.append(2.0 * terms.mean(axis=1))
+    starts = start + np.arange(periods) * period
+    return starts, period, sums
+
+
+def window_amplitude(sums, first, count):
+    return np.abs(sums[first:first + count].mean())
+
+
+def whole_periods(duration, tone):
+    return int(np.floor(duration * tone + 1e-9))
+
+
+def gain_db(source, output):
+    if source <= 0:
+        raise MeasurementError("no source tone in the window")
+    return 20.0 * np.log10(2.0 * max(output, 1e-300) / source)
+
+
+def measure_wake(time, enable, source, output, vdd, tone=TONE):
+    """Settled gain in dB and the wake time in ns, from EN's rising edge."""
+    time    = np.asarray(time, dtype=float)
+    t_edge  = enable_edge(time, np.asarray(enable, dtype=float), vdd)
+    starts, period, (source_sums, output_sums) = period_sums(time, [source, output], tone)
+    count = len(starts)
+
+    # final gain from a flat tail
+    tail = whole_periods(TAIL_WINDOW, tone)
+    if count < 2 * tail or starts[-2 * tail] < t_edge:
+        raise MeasurementError("record after EN is shorter than two tail windows")
+    last     = gain_db(window_amplitude(source_sums, count - tail, tail),
+                       window_amplitude(output_sums, count - tail, tail))
+    previous = gain_db(window_amplitude(source_sums, count - 2 * tail, tail),
+                       window_amplitude(output_sums, count - 2 * tail, tail))
+    if abs(last - previous) > TAIL_FLATNESS:
+        raise MeasurementError(
+            f"tail not flat: last two {TAIL_WINDOW * 1e9:.0f} ns windows read "
+            f"{previous:.3f} and {last:.3f} dB")
+
+    # sliding envelope, one period a step
+    kernel = np.ones(WINDOW_PERIODS) / WINDOW_PERIODS
+    source_envelope = np.abs(np.convolve(source_sums, kernel, mode="valid"))
+    output_envelope = np.abs(np.convolve(output_sums, kernel, mode="valid"))
+    centres = starts[:len(source_envelope)] + WINDOW_PERIODS * period / 2
+    after = centres >= t_edge
+    if not np.any(after):
+        raise MeasurementError("no envelope window after EN")
+    source_after = source_envelope[after]
+    if np.min(source_after) < 0.99 * np.median(source_after) or np.max(source_after) > 1.01 * np.median(source_after):
+        raise MeasurementError("source tone is not steady after EN")
+    envelope = 20.0 * np.log10(2.0 * np.maximum(output_envelope[after], 1e-300) / source_after)
+    centres = centres[after]
+
+    # last exit from the settling band
+    excess = np.abs(envelope - last) - SETTLE_BAND
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0:
+        return WakeResult(gain_db=float(last), t_wake_ns=0.0)
+    index = outside[-1]
+    if index == len(excess) - 1:
+        raise MeasurementError("gain is outside the 1 dB band at the end of the record")
+    fraction = excess[index] / (excess[index] - excess[index + 1])
+    t_exit = centres[index] + fraction * (centres[index + 1] - centres[index])
+    return WakeResult(gain_db=float(last), t_wake_ns=float((t_exit - t_edge) * 1e9))
+
+
+def measure_wake_file(path, vdd, tone=TONE):
+    time, enable, source, output = read_wake_data(path)
+    return measure_wake(time, enable, source, output, vdd, tone)

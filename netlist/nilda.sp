@@ -1,0 +1,18 @@
+* -----------------------------------------------------------------------------
+* nilda.sp   top cell: drawn core and its three coils
+* -----------------------------------------------------------------------------
+
+.include nilda_spiral.sp
+.include nilda_core.sp
+
+.subckt nilda VDD VSS RFIN RFOUT IREF EN PRE
+Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3   nilda_core
+
+* coils, k as a share of the 3.7 nH reference spiral
+* Ls 0.96 nH: Re(Zin) = wT Ls near 42 ohm with the pad
+XLs     S1  VSS VSS  nilda_spiral  k=0.26
+* Ld 3.7 nH, k 1: one-port Q 4.16, SRF near 15.7 GHz
+XLd     D1  VDD VSS  nilda_spiral  k=1.0
+* Lo 4.9 nH, k 1.33: SRF near 11.8 GHz, above the mu sweep
+XLo     D3  VDD VSS  nilda_spiral  k=1.33
+.ends nilda

@@ -1,0 +1,32 @@
+* -----------------------------------------------------------------------------
+* nilda_stage1.sp   inductively degenerated cascode input stage
+* -----------------------------------------------------------------------------
+* Ls (S1 to VSS) and Ld (D1 to VDD) sit in the top cell; Lg is on the board.
+
+.subckt nilda_stage1 RFIN G1 VG1 VCAS S1 D1 VSS
+
+* input coupling and bias feed
+* Cin: 4 pF in series with Cgs,eff moves the match by about 15%, taken into Lg
+XCin    RFIN  G1    cap_cmim  w=51.6u  l=51.6u
+* Rb1: 10 kohm, tau with G1 about 45 ns, noise cost about 0.06 dB
+XRb1    G1    VG1   VSS  rppd  w=0.5u  l=19u
+
+* extra gate-source capacitance
+* Cex: 117 fF sets Qin' near 2.5 with Cgs1 of 350 fF
+XCex    G1    S1    cap_cmim  w=8.8u   l=8.8u
+
+* input device
+* M1: 5 mA at 16.7 uA/um, gm 55 mS, fT 25 GHz; 100 fingers of 3 um so the
+* mirror's one-finger replica copies it at 1/100
+XM1     X1    G1    S1   VSS  sg13_lv_nmos  w=300u  l=0.13u  ng=100
+
+* cascode
+* M2: 2 um fingers, 2/3 of M1 to keep Cdb off the tank; gate on VCAS (VDD)
+XM2     D1    VCAS  X1   VSS  sg13_lv_nmos  w=200u  l=0.13u  ng=100
+
+* estimated wire loads
+XWg1    G1    VSS   cparasitic  c=20f
+XWs1    S1    VSS   cparasitic  c=20f
+XWx1    X1    VSS   cparasitic  c=15f
+XWd1    D1    VSS   cparasitic  c=30f
+.ends nilda_stage1

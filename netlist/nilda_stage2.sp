@@ -1,0 +1,32 @@
+* -----------------------------------------------------------------------------
+* nilda_stage2.sp   common-source output stage with L-C match
+* -----------------------------------------------------------------------------
+* Lo (D3 to VDD) sits in the top cell. No footer: M3 at 60 um leaks about
+* 0.11 uA at ff_hot with its gate at VSS, well inside the power-down row.
+* G3 is a port so the power-down network and the PRE switch can reach it.
+
+.subckt nilda_stage2 D1 G3 VG3 D3 RFOUT VSS
+
+* interstage coupling and bias feed
+* Cc: 1 pF, five times Cgs3, so the tank sees little of M3
+XCc     D1    G3    cap_cmim  w=25.8u  l=25.8u
+* Rb3: 10 kohm, tau with G3 about 15 ns
+XRb3    G3    VG3   VSS  rppd  w=0.5u  l=19u
+
+* output device
+* M3: 2.5 mA at 42 uA/um, gm about 25 mS; W under 60 um for leakage;
+* 50 fingers of 1.2 um so the mirror's one-finger replica copies it at 1/50
+XM3     D3    G3    VSS  VSS  sg13_lv_nmos  w=60u  l=0.13u  ng=50
+
+* series output capacitor of the L-C match
+* Co: 875 fF with Lo (k 1.33) turns 50 ohm into the load M3 wants
+XCo     D3    RFOUT cap_cmim  w=24.2u  l=24.2u
+* Ro: DC path for RFOUT. Below a few hundred MHz mu tends to 1/|S22|, and
+* 1 kohm holds |S22| near 0.9 there for about 0.2 dB in band
+XRo     RFOUT VSS   VSS  rppd  w=1u  l=3.7u
+
+* estimated wire loads
+XWg3    G3    VSS   cparasitic  c=10f
+XWd3    D3    VSS   cparasitic  c=20f
+XWo     RFOUT VSS   cparasitic  c=20f
+.ends nilda_stage2

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# coils.py  one-port table of the scaled spiral coils
+# -----------------------------------------------------------------------------
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SPIRAL = ROOT / "netlist" / "nilda_spiral.sp"
+TABLE = Path(__file__).resolve().parent / "tables" / "coils.txt"
+
+# reference coil of the specification, k = 1
+INDUCTANCE = 3.7e-9
+SERIES_R   = 12.7
+OXIDE_C    = 150e-15
+SUBSTRATE_R = 3.6e3
+SUBSTRATE_C = 34e-15
+
+FREQUENCY     = 2.45e9
+DEFAULT_K     = (0.15, 0.3, 0.5, 1.0, 1.5, 2.0)
+SWEEP_START   = 1e9
+SWEEP_STOP    = 1e12
+SWEEP_PER_DEC = 200
+AGREEMENT     = 1e-3
+
+
+# -----------------------------------------------------------------------------
+# closed form
+# -----------------------------------------------------------------------------
+def one_port_y(k, frequency):
+    """Y11 of the coil scaled by k, far end and substrate at AC ground."""
+    if k <= 0:
+        raise ValueError(f"coil scale k must be positive, got {k}")
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    series = 1 / (k * SERIES_R + 1j * omega * k * INDUCTANCE)
+    substrate = 1 / (k / SUBSTRATE_R + 1j * omega * k * SUBSTRATE_C)
+    shunt = 1 / (1 / (1j * omega * k * OXIDE_C) + substrate)
+    return series + shunt
+
+
+def figures(k, y11, frequency=FREQUENCY):
+    omega = 2 * math.pi * frequency
+    return {"q": -y11.imag / y11.real,
+            "leff_nh": -1 / (omega * y11.imag) * 1e9,
+            "rp_ohm": 1 / y11.real}
+
+
+def closed_srf(k):
+    """First frequency where Im(Y11) rises through zero."""
+    guess = 15.7e9 / k
+    return brentq(lambda f: one_port_y(k, f).imag, 0.3 * guess, 3 * guess, xtol=1.0)
+
+
+def closed_row(k):
+    row = figures(k, complex(one_port_y(k, FREQUENCY)))
+    row["srf_ghz"] = closed_srf(k) / 1e9
+    return row
+
+
+# -----------------------------------------------------------------------------
+# ngspice on the subcircuit
+# -----------------------------------------------------------------------------
+def spice_rows(values, folder=None, netlist=SPIRAL):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(netlist)
+    lines = ["* nilda spiral one-port, far end at AC ground",
+             f".include {netlist.resolve()}"]
+    names = []
+    for index, k in enumerate(values):
+        lines.append(f"V{index} p{index} 0 dc 0 ac 1")
+        lines.append(f"X{index} p{index} 0 0 nilda_spiral k={k!r}")
+        names += [f"yr{index}", f"yi{index}"]
+    lets = []
+    for index in range(len(values)):
+        lets.append(f"let yr{index} = real(-i(v{index}))")
+        lets.append(f"let yi{index} = imag(-i(v{index}))")
+    decades = math.log10(SWEEP_STOP / SWEEP_START)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              *lets,
+              "wrdata point.txt " + " ".join(names),
+              f"ac dec {SWEEP_PER_DEC} {SWEEP_START:g} {SWEEP_STOP:g}",
+              *lets,
+              "wrdata sweep.txt " + " ".join(names),
+              ".endc",
+              ".end", ""]
+    texts = spice.run("\n".join(lines), ["point.txt", "sweep.txt"], folder=folder, kit=False)
+    point = spice.read_wrdata(texts["point.txt"], names)
+    sweep = spice.read_wrdata(texts["sweep.txt"], names)
+    if len(sweep["scale"]) < SWEEP_PER_DEC * decades:
+        raise RuntimeError("frequency sweep is short")
+    if abs(point["scale"][0] - FREQUENCY) > 1.0:
+        raise RuntimeError(f"spot frequency is {point['scale'][0]}")
+
+    rows = []
+    for index, k in enumerate(values):
+        y11 = complex(point[f"yr{index}"][0], point[f"yi{index}"][0])
+        row = figures(k, y11)
+        row["srf_ghz"] = crossing(sweep["scale"], sweep[f"yi{index}"]) / 1e9
+        rows.append(row)
+    return rows
+
+
+def crossing(frequency, imaginary):
+    """Frequency of the first rise of Im(Y11) through zero, linear in log f."""
+    rising = np.nonzero((imaginary[:-1] < 0) & (imaginary[1:] >= 0))[0]
+    if len(rising) == 0:
+        raise RuntimeError("no self-resonance inside the sweep")
+    index = rising[0]
+    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+    fraction = -imaginary[index] / (imaginary[index + 1] - imaginary[index])
+    return 10 ** (low + fraction * (high - low))
+
+
+# -----------------------------------------------------------------------------
+# table
+# -----------------------------------------------------------------------------
+def table(values, folder=None):
+    simulated = spice_rows(values, folder)
+    lines = ["# generated by size/coils.py (ngspice AC on netlist/nilda_spiral.sp, checked against "
+             "the closed form); do not edit",
+             f"# one-port Y11 at {FREQUENCY / 1e9:g} GHz, far end and substrate at AC ground: "
+             "Q = -Im/Re, Leff = -1/(w Im), Rp = 1/Re",
+             f"{'k':>6}{'L nH':>8}{'Rs ohm':>8}{'wL/Rs':>7}{'Q':>7}{'Leff nH':>9}{'Rp ohm':>9}"
+             f"{'SRF GHz':>9}{'deviation':>11}"]
+    omega = 2 * math.pi * FREQUENCY
+    for k, row in zip(values, simulated):
+        closed = closed_row(k)
+        deviation = max(abs(row[key] / closed[key] - 1) for key in row)
+        if deviation > AGREEMENT:
+            raise RuntimeError(f"k = {k}: ngspice and the closed form differ by {deviation:.2e}")
+        lines.append(f"{k:>6g}{k * INDUCTANCE * 1e9:>8.3f}{k * SERIES_R:>8.3f}"
+                     f"{omega * INDUCTANCE / SERIES_R:>7.2f}{row['q']:>7.3f}{row['leff_nh']:>9.3f}"
+                     f"{row['rp_ohm']:>9.1f}{row['srf_ghz']:>9.2f}{deviation:>11.1e}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="one-port table of the scaled spiral coils")
+    parser.add_argument("k", nargs="*", type=float, default=list(DEFAULT_K),
+                        help="coil scale factors (L = k * 3.7 nH)")
+    parser.add_argument("--out", default=str(TABLE), help="table file, - for standard output")
+    parser.add_argument("--scratch", default=None, help="scratch folder for ngspice")
+    args = parser.parse_args(argv)
+    if any(k <= 0 for k in args.k):
+        raise SystemExit("every k must be positive")
+
+    text = table(args.k, args.scratch)
+    if args.out == "-":
+        sys.stdout.write(text)
+    else:
+        Path(args.out).write_text(text)
+        sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()

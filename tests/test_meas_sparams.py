@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# test_meas_sparams.py  band figures, worst-of picks and mu on known two-ports
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import MeasurementError
+from meas.sparams import band_figures, edwards_sinsky_mu, stability_figure, worst_high, worst_low
+from meas.sweep import Sweep
+from meas.touchstone import read_network
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_port(s11, s21, s12, s22):
+    s = np.zeros((len(s11), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def test_mu_of_matched_pad_is_four():
+    half = np.full(3, 0.5)
+    zero = np.zeros(3)
+    assert edwards_sinsky_mu(two_port(zero, half, half, zero)) == pytest.approx([4.0] * 3)
+
+
+def test_mu_of_unilateral_amplifier():
+    # S12 = 0: mu = (1 - |S11|^2) / |S22| (1 - |S11|^2), mu' = 1 / |S11|
+    s = two_port([0.5], [4.0], [0.0], [0.25])
+    assert edwards_sinsky_mu(s)[0] == pytest.approx(min(1 / 0.25, 1 / 0.5))
+
+
+def test_mu_takes_the_lesser_side_in_both_orders():
+    # mirrored two-ports swap mu and mu'
+    forward = two_port([0.6], [3.0], [0.1], [0.2])
+    mirror  = two_port([0.2], [0.1], [3.0], [0.6])
+    assert edwards_sinsky_mu(forward)[0] == pytest.approx(edwards_sinsky_mu(mirror)[0])
+    s11, s22 = 0.6, 0.2
+    delta = s11 * s22 - 0.3
+    mu_load   = (1 - s11 ** 2) / (abs(s22 - delta * s11) + 0.3)
+    mu_source = (1 - s22 ** 2) / (abs(s11 - delta * s22) + 0.3)
+    assert mu_load != pytest.approx(mu_source)
+    assert edwards_sinsky_mu(forward)[0] == pytest.approx(min(mu_load, mu_source))
+
+
+def test_mu_below_one_for_a_potentially_unstable_two_port():
+    s = two_port([0.9], [5.0], [0.2], [0.9])
+    assert edwards_sinsky_mu(s)[0] < 1.0
+
+
+@pytest.mark.parametrize("values, expected", [([-20.0, -12.0, -15.0], -12.0),
+                                              ([-15.0, -12.0, -20.0], -12.0),
+                                              ([-9.0, -30.0], -9.0),
+                                              ([-30.0, -9.0], -9.0)])
+def test_worst_high_in_both_orders(values, expected):
+    assert worst_high(values) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([1.5, 1.1, 3.0], 1.1),
+                                              ([3.0, 1.1, 1.5], 1.1),
+                                              ([0.9, 2.0], 0.9),
+                                              ([2.0, 0.9], 0.9)])
+def test_worst_low_in_both_orders(values, expected):
+    assert worst_low(values) == expected
+
+
+@pytest.mark.parametrize("pick", [worst_high, worst_low])
+def test_worst_of_nothing_or_nan_fails(pick):
+    with pytest.raises(MeasurementError):
+        pick([])
+    with pytest.raises(MeasurementError):
+        pick([1.0, float("nan")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_figures_pick_worst_in_both_orders(order):
+    s11 = np.array([0.1, 0.2, 0.4, 0.05])[::order]
+    s22 = np.array([0.3, 0.1, 0.1, 0.2])[::order]
+    s21 = np.array([2.0, 4.0, 8.0, 3.0])[::order]
+    s = two_port(s11, s21, np.full(4, 0.01), s22)
+    gain_index = 2 if order == 1 else 1
+    figures = band_figures(s, gain_index)
+    assert figures["s21_db"] == pytest.approx(20 * np.log10(8.0))
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.4))
+    assert figures["s22_db"] == pytest.approx(20 * np.log10(0.3))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mu_min_is_least_over_frequency_in_both_orders(order):
+    # matched reciprocal pads with |S21| = a have mu = 1 / a^2
+    transmission = np.array([0.5, 0.8, 0.6, 0.9])[::order]
+    zero = np.zeros(4)
+    s = two_port(zero, transmission, transmission, zero)
+    assert stability_figure(s)["mu_min"] == pytest.approx(1 / 0.9 ** 2)
+
+
+def test_band_figures_from_case_file():
+    band = Sweep(2.40e9, 2.48e9, 17)
+    network = read_network(CASES / "sp_good_band.s2p", band)
+    figures = band_figures(network.s, band.index_of(2.45e9))
+    # |S11| = 0.2 + 0.1 x peaks at the top edge (x = 1), |S22| = 0.25 - 0.05 x at the bottom
+    assert figures["s21_db"] == pytest.approx(20 * np.log10(6.0), abs=1e-4)
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+    assert figures["s22_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+
+
+def test_gain_point_off_the_grid_fails():
+    with pytest.raises(MeasurementError, match="not a point"):
+        Sweep(2.40e9, 2.48e9, 16).index_of(2.45e9)
