@@ -8,7 +8,7 @@ SEQ_RTL  = rtl/nilda_seq_clock_gate.sv rtl/nilda_seq.sv
 SEQ_VVP  = build/seq/nilda_seq_cosim.vvp
 PYTHON  ?= python3
 
-.PHONY: all sim test signoff tables rtl-bench clean
+.PHONY: all sim test signoff tables rtl-bench plots clean
 
 all: $(SEQ_VVP)
 
@@ -43,3 +43,7 @@ rtl-bench:
 
 clean:
 	rm -rf build
+
+# datasheet curves from the last sign-off run
+plots:
+	PYTHONPATH=. $(PYTHON) docs/plots.py build/signoff/nilda tt

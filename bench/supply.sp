@@ -28,31 +28,32 @@ Xdut    vmac 0 rfin rfout iref en pre   nilda
 
 .control
 set num_threads=1
-save v(vdd) i(vmac) i(viref) @l.xdut.xld.ls[i] @l.xdut.xlo.ls[i]
+save v(vdd) i(vmac) i(viref) @l.xdut.xls.ls[i] @l.xdut.xlo.ls[i]
 tran 1n 6u 0 2n
 
 * power-down: the last microsecond before EN
-* coil currents run from P1 (drain) to P2 (VDD), so a stage's current is -i
+* Stage 1's current is Ls's (S1 to VSS); Ld shares it with Rd. Stage 2's is
+* Lo's, which runs from D3 to VDD, so the sign turns.
 meas tran i_vdd_pd  avg i(vmac)             from=3u   to=4u
 meas tran i_iref_pd avg i(viref)            from=3u   to=4u
-meas tran i_st1_pd  avg @l.xdut.xld.ls[i]   from=3u   to=4u
+meas tran i_st1_pd  avg @l.xdut.xls.ls[i]   from=3u   to=4u
 meas tran i_st2_pd  avg @l.xdut.xlo.ls[i]   from=3u   to=4u
 
 * enabled: the last microsecond
 meas tran v_sup     avg v(vdd)              from=5u   to=6u
 meas tran i_vdd_on  avg i(vmac)             from=5u   to=6u
 meas tran i_iref_on avg i(viref)            from=5u   to=6u
-meas tran i_st1_on  avg @l.xdut.xld.ls[i]   from=5u   to=6u
+meas tran i_st1_on  avg @l.xdut.xls.ls[i]   from=5u   to=6u
 meas tran i_st2_on  avg @l.xdut.xlo.ls[i]   from=5u   to=6u
 
 let i_pd_ua   = 1e6*(i_vdd_pd + i_iref_pd)
 let p_on_mw   = 1e3*v_sup*(i_vdd_on + i_iref_on)
-let i_stage1_ma = -1e3*i_st1_on
+let i_stage1_ma = 1e3*i_st1_on
 let i_stage2_ma = -1e3*i_st2_on
-let i_bias_ma   = 1e3*(i_vdd_on + i_iref_on + i_st1_on + i_st2_on)
-let leak_stage1_ua = -1e6*i_st1_pd
+let i_bias_ma   = 1e3*(i_vdd_on + i_iref_on - i_st1_on + i_st2_on)
+let leak_stage1_ua = 1e6*i_st1_pd
 let leak_stage2_ua = -1e6*i_st2_pd
-let leak_bias_ua   = 1e6*(i_vdd_pd + i_iref_pd + i_st1_pd + i_st2_pd)
+let leak_bias_ua   = 1e6*(i_vdd_pd + i_iref_pd - i_st1_pd + i_st2_pd)
 let leak_iref_ua   = 1e6*i_iref_pd
 echo "i_pd_ua = $&i_pd_ua"
 echo "p_on_mw = $&p_on_mw"

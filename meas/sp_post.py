@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from meas.post import main_guard, print_figure, run_folder
-from meas.sparams import band_figures, stability_figure
+from meas.sparams import band_figures, stability_point
 from meas.sweep import Sweep
 from meas.touchstone import read_network
 
@@ -18,13 +18,13 @@ def sp_figures(folder):
     band = read_network(folder / "band.s2p", BAND)
     wide = read_network(folder / "wide.s2p", WIDE)
     figures = band_figures(band.s, BAND.index_of(GAIN_POINT))
-    figures.update(stability_figure(wide.s))
+    figures.update(stability_point(wide.s, wide.f))
     return figures
 
 
 def main():
     figures = sp_figures(run_folder())
-    for name in ("s21_db", "s11_db", "s22_db", "mu_min"):
+    for name in ("s21_db", "s11_db", "s22_db", "mu_min", "mu_min_ghz"):
         print_figure(name, figures[name])
 
 

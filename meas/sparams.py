@@ -53,3 +53,13 @@ def band_figures(s, gain_index):
 
 def stability_figure(s):
     return {"mu_min": worst_low(edwards_sinsky_mu(s))}
+
+
+def stability_point(s, frequency):
+    """Least mu and the frequency in GHz where it falls."""
+    mu = edwards_sinsky_mu(s)
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.shape != mu.shape:
+        raise MeasurementError("frequency and S array differ in length")
+    least = worst_low(mu)
+    return {"mu_min": least, "mu_min_ghz": float(frequency[int(np.argmin(mu))]) / 1e9}

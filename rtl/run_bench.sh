@@ -4,6 +4,14 @@
 # -----------------------------------------------------------------------------
 set -eu
 
+# With --figures the exit status says only whether the bench ran, and the
+# printed counts are left for sign-off to judge.
+figures_only=no
+if [ "${1:-}" = "--figures" ]; then
+    figures_only=yes
+    shift
+fi
+
 rtl_dir=$(cd "$(dirname "$0")" && pwd)
 work_dir=${1:-${SIGNOFF_DIR:-}}
 if [ -z "$work_dir" ]; then
@@ -27,6 +35,9 @@ unknowns=$(sed -n 's/^unknowns = \([0-9][0-9]*\)$/\1/p' "$work_dir/tb_nilda_seq.
 if [ -z "$failures" ] || [ -z "$unknowns" ]; then
     echo "run_bench.sh: summary lines missing" >&2
     exit 1
+fi
+if [ "$figures_only" = yes ]; then
+    exit 0
 fi
 if [ "$status" -ne 0 ] || [ "$failures" -ne 0 ] || [ "$unknowns" -ne 0 ]; then
     exit 1

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.sparams import band_figures, edwards_sinsky_mu, stability_figure, worst_high, worst_low
+from meas.sparams import (band_figures, edwards_sinsky_mu, stability_figure, stability_point,
+                          worst_high, worst_low)
 from meas.sweep import Sweep
 from meas.touchstone import read_network
 
@@ -96,6 +97,23 @@ def test_mu_min_is_least_over_frequency_in_both_orders(order):
     zero = np.zeros(4)
     s = two_port(zero, transmission, transmission, zero)
     assert stability_figure(s)["mu_min"] == pytest.approx(1 / 0.9 ** 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mu_min_frequency_follows_the_least_point_in_both_orders(order):
+    transmission = np.array([0.5, 0.8, 0.6, 0.9])[::order]
+    frequency = np.array([1e9, 2e9, 3e9, 4e9])[::order]
+    zero = np.zeros(4)
+    point = stability_point(two_port(zero, transmission, transmission, zero), frequency)
+    assert point["mu_min"] == pytest.approx(1 / 0.9 ** 2)
+    assert point["mu_min_ghz"] == pytest.approx(4.0)
+
+
+def test_mu_min_frequency_of_another_length_fails():
+    zero = np.zeros(3)
+    s = two_port(zero, zero + 0.5, zero + 0.5, zero)
+    with pytest.raises(MeasurementError):
+        stability_point(s, [1e9, 2e9])
 
 
 def test_band_figures_from_case_file():

@@ -1,0 +1,59 @@
+# NILDA design failures
+
+Each entry is a failure met while the first cut was built, with its cause and its fix. Figures
+come from ngspice runs of the schematic at the corner named.
+
+## 1. Replica loop out of headroom at ss_cold
+
+The first bias mirror fed stage 1 with 3.34 mA and stage 2 with 1.24 mA at ss_cold, against
+5.0 and 2.5 mA (supply bench). Each replica loop closes through a source follower, and the
+follower (W 20 um, L 1 um, 11 uA, body effect included) needed 0.39 V of VGS. That put X1 and X3
+at 1.04 and 1.07 V under a 1.14 V supply, leaving the PMOS copies 0.07 to 0.1 V, so they fell into
+triode. The followers are now 80/2 um and run on 6 uA from a mirrored sink, and the PMOS copies
+are 48/1 um, near weak inversion. Stage currents at ss_cold became 4.54 and 1.99 mA.
+
+## 2. Long-L followers leaking in power-down
+
+With the wider followers, the power-down current at ff_hot rose to 2.89 uA, of which 2.65 uA was
+the bias block. The long-L NMOS has a low threshold and leaks about 20 nA/um at VGS = 0 and 85 C
+(size/tables/leakage.txt). A PMOS switch (MFh) now cuts the followers' drains from VDD in
+power-down. The power-down current at ff_hot fell to 0.49 uA.
+
+## 3. Stability factor at 1.0005 at 0.1 GHz
+
+The wide sweep read mu at 1.0005 at its lowest point. Far below the band the output network is
+lossless, and mu tends to 1/|S22|. A 1 kohm rppd from RFOUT to VSS (Ro, which also gives the pin a
+DC path) brings the load-side mu to 1.10 for about 0.2 dB of gain. The figure the sp bench reports
+is the lesser of mu and mu', and mu' tends to 1/|S11| at the same frequency. It reads 1.007 to
+1.008 at every corner, held above 1 by the loss of Rb1 and the bias network.
+
+## 4. Two device names equal but for case
+
+ngspice stopped with an unresolved model line because the bias block held XMPb (PMOS copy into X3)
+and XMpb (power-down pull-up of PB). SPICE names are case-insensitive. The pull-up is now XMub.
+
+## 5. Tank tuned to 2.2 GHz
+
+With Cd at 1.02 pF the gain peaked at 2.2 to 2.28 GHz and S21 at 2.45 GHz sat 1.5 dB below its
+peak. Cd had been set from the k = 1 coil before the cascode's Cdb, Cc with Cgs3 and the wire
+loads were added. Cd is now 0.79 pF, and the gain peaks at 2.43 GHz. A 490 ohm rppd across the tank
+(Rd) then holds S21 near 23 dB at ff_cold.
+
+## 6. Source resistor noise at the wrong temperature
+
+ngspice 45 gives a resistor with the instance parameter temp=16.85 the noise of 290 K plus tnom in
+Celsius, 317 K, at any circuit temperature. Through that deck the matched 6.02 dB pad read NF 6.23,
+6.81 and 5.45 dB at 27, 85 and -40 C instead of 6.13, 6.73 and 5.33 dB. An offset of dtemp silenced
+the resistor. The noise bench now makes the source resistor noiseless, and meas.noise_post adds its
+share at exactly 290 K. The pad's known answers hold within 0.002 dB.
+
+## 7. Sequencer testbench faults
+
+Four faults were met in the sequencer's testbench and its co-simulation:
+- Reset never fired, because a declaration initialiser (rst_n = 0) gives no edge at time 0. The
+  bench now drives reset from X inside its initial block.
+- `$isunknown` flagged outputs that were plainly 0 or 1 under Icarus 13. The check is now a
+  reduction XOR compared with X.
+- A missing compiled sequencer is only a warning in plain ngspice, which then runs with EN stuck
+  low. The test fails on that warning, and signoff fails the run itself.
+- ngspice lowercases the d_cosim path, so a plain run must use a path with no capital letters.
