@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
-from pathlib import Path
-
 import numpy as np
 
 from meas import MeasurementError
+from meas.wrdata import read_wrdata
 
 
 BOLTZMANN    = 1.380649e-23
@@ -17,35 +16,14 @@ R_SOURCE     = 50.0
 
 def read_spectra(path, sweep):
     """Frequency and input-referred noise from `wrdata FILE inoise_spectrum onoise_spectrum`."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if len(fields) != 4:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected 4")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-    if not rows:
-        raise MeasurementError(f"{path} has no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is NaN or infinite")
-    if not np.array_equal(table[:, 0], table[:, 2]):
-        raise MeasurementError(f"{path}: the two frequency columns differ")
-
-    frequency = table[:, 0]
+    frequency, (inoise, _) = read_wrdata(path, 2)
     if len(frequency) != sweep.points:
         raise MeasurementError(f"{path}: {len(frequency)} points, the deck asked for {sweep.points}")
     if np.max(np.abs(frequency - sweep.frequencies())) > sweep.tolerance():
         raise MeasurementError(f"{path}: frequencies are not the deck's sweep")
-    if np.any(table[:, 1] <= 0):
+    if np.any(inoise <= 0):
         raise MeasurementError(f"{path}: input noise is not positive")
-    return frequency, table[:, 1]
+    return frequency, inoise
 
 
 def noise_figure_db(inoise_added):

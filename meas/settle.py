@@ -2,47 +2,25 @@
 # settle.py  settling time of bias nodes from a transient record
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 
 from meas import MeasurementError
+from meas.wrdata import read_wrdata
 
 
-TAIL_SHARE = 0.02
+TAIL_SHARE = 0.10
 
 
 def read_columns(path, count):
-    """Time and `count` vectors from `wrdata` (a time column before each)."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if len(fields) != 2 * count:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-    if len(rows) < 3:
-        raise MeasurementError(f"{path} holds {len(rows)} lines")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is NaN or infinite")
-    time = table[:, 0]
-    for column in range(2, 2 * count, 2):
-        if not np.array_equal(time, table[:, column]):
-            raise MeasurementError(f"{path}: the time columns differ")
+    """Time and `count` vectors from `wrdata`; time must rise strictly."""
+    time, vectors = read_wrdata(path, count, least_rows=3)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not rise strictly")
-    return time, [table[:, column + 1] for column in range(0, 2 * count, 2)]
+    return time, vectors
 
 
 def final_value(time, value):
-    """Mean of the last 2% of the record; it must be flat to within 1 mV."""
+    """Mean of the last 10% of the record; it must be flat to within 1 mV."""
     tail = time >= time[-1] - TAIL_SHARE * (time[-1] - time[0])
     if np.count_nonzero(tail) < 2:
         raise MeasurementError("record tail holds under two points")

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
-from pathlib import Path
-
 import numpy as np
 
 from meas import MeasurementError
+from meas.wrdata import read_wrdata
 
 
 TONE            = 2.45e9
@@ -29,30 +28,9 @@ def read_wake_data(path):
 
     wrdata writes a time column before each vector (six columns, no header);
     after linearize the step is uniform."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if len(fields) != 6:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected 6")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-    if len(rows) < 3:
-        raise MeasurementError(f"{path} holds {len(rows)} lines")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is NaN or infinite")
-
-    time = table[:, 0]
-    if not (np.array_equal(time, table[:, 2]) and np.array_equal(time, table[:, 4])):
-        raise MeasurementError(f"{path}: the time columns differ")
+    time, (enable, source, output) = read_wrdata(path, 3, least_rows=3)
     check_uniform(time)
-    return time, table[:, 1], table[:, 3], table[:, 5]
+    return time, enable, source, output
 
 
 def check_uniform(time):
