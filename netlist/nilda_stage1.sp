@@ -8,7 +8,8 @@
 * input coupling and bias feed
 * Cin: 4 pF in series with Cgs,eff moves the match by about 15%, taken into Lg
 XCin    RFIN  G1    cap_cmim  w=51.6u  l=51.6u
-* Rb1: 10 kohm, tau with G1 about 45 ns, noise cost about 0.06 dB
+* Rb1: 10 kohm, tau with Cin and Cgs,eff about 45 ns; 1 Mohm here moved
+* the match and read 0.12 dB worse NF, so nothing is gained by going higher
 XRb1    G1    VG1   VSS  rppd  w=0.5u  l=19u
 
 * extra gate-source capacitance

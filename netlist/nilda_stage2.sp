@@ -8,13 +8,13 @@
 .subckt nilda_stage2 D1 G3 VG3 D3 RFOUT VSS
 
 * interstage coupling and bias feed
-* Cc: 1 pF, five times Cgs3, so the tank sees little of M3
+* Cc: 1 pF, over ten times Cgg3 (75 fF), so little signal is lost across it
 XCc     D1    G3    cap_cmim  w=25.8u  l=25.8u
-* Rb3: 10 kohm, tau with G3 about 15 ns
+* Rb3: 10 kohm, tau with Cc and Cgg3 about 11 ns
 XRb3    G3    VG3   VSS  rppd  w=0.5u  l=19u
 
 * output device
-* M3: 2.5 mA at 42 uA/um, gm about 25 mS; W under 60 um for leakage;
+* M3: 2.5 mA at 42 uA/um, gm about 21 mS at tt; W kept to 60 um for leakage;
 * 50 fingers of 1.2 um so the mirror's one-finger replica copies it at 1/50
 XM3     D3    G3    VSS  VSS  sg13_lv_nmos  w=60u  l=0.13u  ng=50
 
@@ -22,7 +22,7 @@ XM3     D3    G3    VSS  VSS  sg13_lv_nmos  w=60u  l=0.13u  ng=50
 * Co: 875 fF with Lo (k 1.33) turns 50 ohm into the load M3 wants
 XCo     D3    RFOUT cap_cmim  w=24.2u  l=24.2u
 * Ro: DC path for RFOUT. Below a few hundred MHz mu tends to 1/|S22|, and
-* 1 kohm holds |S22| near 0.9 there for about 0.2 dB in band
+* 1 kohm holds |S22| near 0.9 there for 0.14 dB of S21 at tt
 XRo     RFOUT VSS   VSS  rppd  w=1u  l=3.7u
 
 * estimated wire loads

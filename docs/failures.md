@@ -23,7 +23,7 @@ power-down. The power-down current at ff_hot fell to 0.49 uA.
 
 The wide sweep read mu at 1.0005 at its lowest point. Far below the band the output network is
 lossless, and mu tends to 1/|S22|. A 1 kohm rppd from RFOUT to VSS (Ro, which also gives the pin a
-DC path) brings the load-side mu to 1.10 for about 0.2 dB of gain. The figure the sp bench reports
+DC path) brings the load-side mu to 1.10 for 0.14 dB of gain at tt. The figure the sp bench reports
 is the lesser of mu and mu', and mu' tends to 1/|S11| at the same frequency. It reads 1.007 to
 1.008 at every corner, held above 1 by the loss of Rb1 and the bias network.
 
