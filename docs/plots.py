@@ -5,6 +5,7 @@
 # Writes docs/img/wake_CORNER.png and docs/img/sparams_CORNER.png.
 
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -13,10 +14,20 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-from meas.wake import TONE, WINDOW_PERIODS, enable_edge, period_sums, read_wake_data
+from meas.wake import TONE, WINDOW_PERIODS, enable_edge, measure_wake, period_sums, read_wake_data
 
 
-OUT = Path(__file__).parent / "img"
+ROOT   = Path(__file__).resolve().parent.parent
+OUT    = ROOT / "docs" / "img"
+LIMITS = ROOT / "signoff" / "nilda.limits.toml"
+
+
+def corner_vdd(corner):
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    for entry in corners:
+        if entry["name"] == corner:
+            return entry["vdd"]
+    raise SystemExit(f"no corner {corner} in {LIMITS}")
 
 
 def envelope_gain(time, source, output):
@@ -29,48 +40,58 @@ def envelope_gain(time, source, output):
     return centres, 20 * np.log10(2 * np.maximum(output_envelope, 1e-300) / source_envelope)
 
 
-def wake_plot(folder, corner, vdd):
+def new_axis():
+    return plt.subplots(figsize=(6, 3.2), dpi=100)
+
+
+def finish(figure, axis, title, legend, name):
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    axis.legend(loc=legend)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
+def wake_plot(folder, corner):
+    vdd = corner_vdd(corner)
     time, enable, source, output = read_wake_data(folder / "spec" / "wake" / corner / "wake.dat")
     start = enable_edge(time, enable, vdd)
+    result = measure_wake(time, enable, source, output, vdd)
     centres, gains = envelope_gain(time, source, output)
-    final = np.nanmean(gains[-10:])
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    final = result.gain_db
+
+    figure, axis = new_axis()
     axis.plot((centres - start) * 1e9, gains, color="tab:blue")
     axis.axhspan(final - 1, final + 1, color="tab:green", alpha=0.15, label="final +- 1 dB")
+    axis.axvline(result.t_wake_ns, color="tab:red", linestyle="--",
+                 label=f"t_wake {result.t_wake_ns:.0f} ns")
     axis.set_xlim(-50, 1500)
     axis.set_ylim(final - 30, final + 5)
     axis.set_xlabel("time from EN's 50% crossing (ns)")
     axis.set_ylabel("transducer gain (dB)")
-    axis.set_title(f"Wake-up, -40 dBm tone, schematic, {corner}")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(OUT / f"wake_{corner}.png")
+    finish(figure, axis, f"Wake-up, -40 dBm tone, schematic, {corner}", "lower right",
+           f"wake_{corner}.png")
 
 
 def sparams_plot(folder, corner):
     network = skrf.Network(str(folder / "spec" / "sp" / corner / "wide.s2p"))
     frequency = network.f / 1e9
     band = (frequency >= 1.0) & (frequency <= 4.0)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+
+    figure, axis = new_axis()
     for (row, column), label in {(1, 0): "S21", (0, 0): "S11", (1, 1): "S22"}.items():
         axis.plot(frequency[band], network.s_db[band, row, column], label=label)
     axis.axvspan(2.40, 2.48, color="grey", alpha=0.2)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title(f"S-parameters, schematic, {corner}")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(OUT / f"sparams_{corner}.png")
+    finish(figure, axis, f"S-parameters, schematic, {corner}", "lower left", f"sparams_{corner}.png")
 
 
 def main():
     folder = Path(sys.argv[1])
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
-    vdd = {"tt": 1.20, "ss_hot": 1.14, "ss_cold": 1.14, "ff_cold": 1.26, "ff_hot": 1.26}[corner]
     OUT.mkdir(exist_ok=True)
-    wake_plot(folder, corner, vdd)
+    wake_plot(folder, corner)
     sparams_plot(folder, corner)
 
 

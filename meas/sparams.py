@@ -51,10 +51,6 @@ def band_figures(s, gain_index):
     }
 
 
-def stability_figure(s):
-    return {"mu_min": worst_low(edwards_sinsky_mu(s))}
-
-
 def stability_point(s, frequency):
     """Least mu and the frequency in GHz where it falls."""
     mu = edwards_sinsky_mu(s)

@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.sparams import (band_figures, edwards_sinsky_mu, stability_figure, stability_point,
-                          worst_high, worst_low)
+from meas.sparams import band_figures, edwards_sinsky_mu, stability_point, worst_high, worst_low
 from meas.sweep import Sweep
 from meas.touchstone import read_network
 
@@ -96,7 +95,8 @@ def test_mu_min_is_least_over_frequency_in_both_orders(order):
     transmission = np.array([0.5, 0.8, 0.6, 0.9])[::order]
     zero = np.zeros(4)
     s = two_port(zero, transmission, transmission, zero)
-    assert stability_figure(s)["mu_min"] == pytest.approx(1 / 0.9 ** 2)
+    frequency = np.array([1e9, 2e9, 3e9, 4e9])
+    assert stability_point(s, frequency)["mu_min"] == pytest.approx(1 / 0.9 ** 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
