@@ -10,7 +10,7 @@ SEQ_VVP  = build/seq/nilda_seq_cosim.vvp
 PRE_CYCLES ?= 8
 PYTHON  ?= python3
 
-.PHONY: all sim test signoff tables rtl-bench plots clean wake-nopre
+.PHONY: all sim test signoff tables rtl-bench flow plots clean wake-nopre
 
 all: $(SEQ_VVP)
 
@@ -60,6 +60,10 @@ layout-png: gds
 
 rtl-bench:
 	rtl/run_bench.sh build/rtl
+
+# sequencer through ORFS, slow and fast corners
+flow:
+	flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build

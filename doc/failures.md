@@ -115,3 +115,13 @@ The wake run then took 9.8 minutes at tt.
 `rusage totanalysis` in a deck printed the analysis time when ngspice ran by hand, but nothing in
 the sign-off's run logs, even when redirected to a file. The run-time table now takes each run's
 time from its command file to the last write of its log, one ngspice thread a run.
+
+## 15. Sequencer clock tree awake in idle
+
+The first pass of the sequencer through ORFS read 21.2 uW idle at 40 MHz (typical Liberty). Idle,
+the clock reaches only the synchroniser's two flops, the gate's latch and its AND gate, yet 15 uW
+of it was clock buffers: CTS took the AND gate for a macro, gave it and the three other sinks two
+trees of their own, and balanced them with two delay buffers, eight sg13g2_buf_4 and a dummy load
+in all. CTS now builds a tree for the gated clock only (-clk_nets in CTS_ARGS), and hold repair
+puts three delay cells on paths that are still in idle. The idle figure fell to 6.4 uW, the
+two flops and the latch, and hold at the fast corner is 0.10 ns.
