@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
-# test_rtl.py  Sequencer testbench, its mutants and the d_cosim demo
+# test_rtl.py  Sequencer benches, their mutants and the d_cosim demo
 # -----------------------------------------------------------------------------
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -19,19 +20,62 @@ def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def run_bench(rtl_dir, work_dir):
-    result = subprocess.run(["sh", str(rtl_dir / "run_bench.sh"), str(work_dir)],
-                            capture_output=True, text=True, timeout=300)
+def run_bench(rtl_dir, work_dir, *options, environment=None):
+    result = subprocess.run(["sh", str(rtl_dir / "run_bench.sh"), *options, str(work_dir)],
+                            capture_output=True, text=True, timeout=300, env=environment)
     return result.returncode, figures(result.stdout), result.stdout + result.stderr
 
 
 # -----------------------------------------------------------------------------
-# Icarus testbench
+# Icarus testbench and the d_cosim bench around the model
 # -----------------------------------------------------------------------------
 def test_bench_passes(tmp_path):
     status, values, log = run_bench(ROOT / "rtl", tmp_path)
     assert status == 0, log
     assert values["failures"] == 0 and values["unknowns"] == 0, log
+    assert values["icarus_failures"] == 0 and values["cosim_failures"] == 0, log
+
+    # every build and the gain run judged
+    for run in ["counts 8/40", "counts 4/10", "counts 15/63", "counts 0/12", "counts 9/0",
+                "counts 2/1", "gain 8/40"]:
+        assert re.search(rf"^{run}: [1-9][0-9]* checks, 0 failed, 0 unknown$", log,
+                         re.MULTILINE), run
+    assert values["cosim_checks"] > 500, log
+
+    # READY well after the model's gain is within 1 dB, tau 40 ns
+    assert 85.0 < values["model_t_wake_ns"] < 95.0, log
+    assert values["ready_margin_ns"] > 0, log
+
+
+# A bench that cannot run fails, even when only its figures are asked for:
+# a tool missing, an ngspice error, a run that writes no record.
+STAND_INS = {
+    "openvaf missing": ("openvaf", None, "openvaf is not installed"),
+    "ngspice missing": ("ngspice", None, "ngspice is not installed"),
+    "ngspice error":   ("ngspice", "echo 'Error: no such model'; exit 1", "ngspice failed"),
+    "no record":       ("ngspice", "exit 0", "cannot read"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(STAND_INS))
+def test_bench_that_cannot_run_fails(tmp_path, case):
+    tool, script, message = STAND_INS[case]
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name in ["iverilog", "vvp", "openvaf", "ngspice"]:
+        found = shutil.which(name)
+        assert found, f"{name} is not installed"
+        if name != tool:
+            (tools / name).symlink_to(found)
+    if script is not None:
+        (tools / tool).write_text(f"#!/bin/sh\n{script}\n")
+        (tools / tool).chmod(0o755)
+    environment = dict(os.environ, PATH=f"{tools}:/usr/bin:/bin", PYTHON=sys.executable)
+    status, values, log = run_bench(ROOT / "rtl", tmp_path / "work", "--figures",
+                                    environment=environment)
+    assert status != 0, log
+    assert "failures" not in values, log
+    assert message in log and "the d_cosim bench did not run" in log, log
 
 
 # Each mutant is a deliberate test bug, written to a copy of the RTL only.
@@ -69,7 +113,7 @@ def test_bench_catches_mutant(tmp_path, name):
     header = f"// deliberate test bug: {name}, a mutant the testbench must catch\n"
     (rtl_copy / "nilda_seq.sv").write_text(header + source.replace(original, mutated))
 
-    status, values, log = run_bench(rtl_copy, tmp_path / "work")
+    status, values, log = run_bench(rtl_copy, tmp_path / "work", "--icarus-only")
     assert status != 0, log
     assert values.get(figure, 0) > 0, log
 

@@ -1,0 +1,57 @@
+NILDA sequencer READY against the model's gain
+* -----------------------------------------------------------------------------
+* sequencer_gain.sp   READY against the model's settling gain
+* -----------------------------------------------------------------------------
+
+* Logic simulation has no analog corner: the buffers run at tt, 27 C, 1.2 V.
+* meas.sequencer_bench runs this deck with the default counts, 8 and 40.
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd  = 1.2
+.param vddd = 1.2
+.include $ROOT/bench/nilda_seq.inc
+
+* slowest wake time constant
+* Pessimistic until the slowest corner's fitted value replaces it.
+.param tau_slowest = 40n
+
+* supplies
+Vdd     vdd     0      {vdd}
+Vddd    vddd    0      {vddd}
+
+* sequencer: 40 MHz clock, reset held through the operating point
+Vclk    clk     0      pulse(0 {vddd} 5n 200p 200p 12.3n 25n)
+Vrst    rstn    0      pwl(0 0 50n 0 50.2n {vddd})
+Vwake   wake    0      pwl(0 0 100n 0 100.2n {vddd})
+Xseq    vddd 0 clk rstn wake en pre ready   nilda_seq_drv
+
+* pin loads
+Cen     en      0      50f
+Cpre    pre     0      50f
+
+* model
+.model nilda_model nilda tau={tau_slowest}
+Nnilda  in      out    en    vdd   0   nilda_model
+
+* -40 dBm available from 50 ohm, from the wake request on
+Vs      vs      0      dc 0 sin(0 6.325m 2.45g 100n)
+Rs      vs      in     50
+RL      out     0      50
+
+.control
+set num_threads=1
+pre_osdi nilda.osdi
+save v(clk) v(wake) v(en) v(pre) v(ready) v(vs) v(out)
+
+* The record ends about 100 ns after READY.
+* A 20 ps step is 20 points a period of the tone: the wake time reads within
+* 0.01 ns of a 10 ps run, in half the CPU time.
+tran 20p 1.25u 0 20p
+
+* records for meas.sequencer and meas.wake
+wrdata logic.dat v(clk) v(wake) v(en) v(pre) v(ready)
+linearize v(en) v(vs) v(out)
+wrdata wake.dat v(en) v(vs) v(out)
+.endc
+
+.end

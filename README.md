@@ -137,6 +137,21 @@ CI.
 
 The plots are made by `make plots` (doc/plots.py) from the run folder of `make signoff`.
 
+The sequencer's bench (`rtl/run_bench.sh`, the rtl rows) runs the Icarus testbench, then the
+sequencer in d_cosim through the same bridges and kit buffers driving the amplifier's Verilog-A
+model (meas/sequencer_bench.py, tt, 1.2 V). Six builds, pre_cycles/ready_cycles 8/40, 4/10,
+15/63, 0/12, 9/0 and 2/1, each see seven wake requests (bench/sequencer_counts.sp): one of 1.7 us,
+three shorter than the 8-cycle PRE pulse (40, 60 and 130 ns), one dropped after PRE and before
+READY (400 ns), and two of 1.2 us, 106 ns apart. At vddd/2 on the buffered pins EN must rise 2 to
+3 clocks after each request and PRE with it for pre_cycles clocks, READY ready_cycles clocks
+after EN, and all three must fall 2 to 3 clocks after the request ends, or with PRE if that is
+later; every edge within 1 ns after a clock edge (the pins follow it by 0.13 to 0.29 ns). With
+the default counts and a -40 dBm tone (bench/sequencer_gain.sp, wake time constant tau_slowest
+= 40 ns until the slowest corner's fitted value replaces it), READY must rise after the model's
+gain is within 1 dB of final. The gain gets there 88.8 ns after EN and READY 911 ns later. All
+622 checks pass; the PRE counter slip fails 49 of them here, besides 101 in Icarus. The whole
+bench takes 28 to 35 s of one core.
+
 ### 2.5 Layout
 
 The core measures 264.5 by 141.7 um (37,092 um2 from LVS, coils out), with 1,361 fF of extracted
@@ -195,10 +210,10 @@ with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13, KLayout with 
 | folder | contents |
 |---|---|
 | netlist/ | one block a file: bias, stage1, tank, stage2, pd, core, spiral, top |
-| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; board parts; the sequencer's d_cosim driver |
+| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; board parts; the sequencer's d_cosim driver and its decks around the model |
 | layout/ | the gdstk script of the core, its KLayout PCell helper and its plot |
-| rtl/ | the wake sequencer, its clock gate and its self-checking testbench |
-| meas/ | measurement code used by the benches' post scripts, and the run-time table |
+| rtl/ | the wake sequencer, its clock gate, its self-checking testbench and the script that runs it with the d_cosim bench |
+| meas/ | measurement code used by the benches' post scripts, the sequencer's d_cosim bench, and the run-time table |
 | size/ | gm/ID, fT, Cgs and leakage tables, the coil one-port table, first sizes and Friis budget |
 | design/ | the design-time configuration: the crossings and the schematic-only benches |
 | tests/ | unit tests, test cases and planted faults |

@@ -125,3 +125,14 @@ trees of their own, and balanced them with two delay buffers, eight sg13g2_buf_4
 in all. CTS now builds a tree for the gated clock only (-clk_nets in CTS_ARGS), and hold repair
 puts three delay cells on paths that are still in idle. The idle figure fell to 6.4 uW, the
 two flops and the latch, and hold at the fast corner is 0.10 ns.
+
+## 16. Sequencer bench around the model
+
+Two faults were met in the d_cosim bench of the sequencer around the amplifier's model:
+- With READY's reset taken out of the sequencer, the Icarus bench counts unknowns, but the d_cosim
+  runs read READY at 0 V from the start: the output Icarus held unknown reached the bridges as 0,
+  not at out_undef. The d_cosim bench therefore counts as unknown only a pin held between 10% and
+  90% of vddd, and the Icarus reset test stays the check on unknown outputs.
+- Each count run first took 10.8 s, because ngspice caps the step at the print step: tran 0.1n
+  over 7.5 us made 78,000 points. With tran 1n a run takes 2.2 s, and the pin edges move by
+  0.05 ns.
