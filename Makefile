@@ -68,9 +68,29 @@ flow:
 clean:
 	rm -rf build
 
-# datasheet curves from the last sign-off run
+# datasheet curves from the last sign-off run and the last model-curves run
 plots:
-	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/nilda tt
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/nilda tt extraction \
+	    build/model_curves/spec/curves/tt/curves.json
+
+# Model against the extracted macro at tt over the band, a fine compression
+# sweep and four two-tone levels: about 15 minutes, too long for CI.
+CURVES = design/nilda_curves.toml
+.PHONY: model-curves touchstone
+model-curves: gds
+	@mkdir -p build
+	@echo "# extraction and model, $(CURVES), $(RUN_STAMP)" > build/model_curves.txt
+	signoff sim $(CURVES) curves --corner tt --out build/model_curves > build/model_curves.run 2>&1; \
+	    status=$$?; cat build/model_curves.run; cat build/model_curves.run >> build/model_curves.txt; exit $$status
+
+# S-parameters of the extracted macro on its board at each corner, 0.1 to
+# 10 GHz, from the sp bench
+touchstone: gds
+	signoff sim $(CONFIG) sp --samples 0 --out build/touchstone/runs
+	@for corner in $(LOCKED); do \
+	    cp build/touchstone/runs/spec/sp/$$corner/wide.s2p build/touchstone/nilda_$$corner.s2p || exit 1; \
+	done
+	@ls build/touchstone/*.s2p
 
 # design-time runs on the schematic, outside CI
 DESIGN        = design/nilda_design.toml

@@ -1,15 +1,18 @@
-NILDA model two-tone intermodulation
+NILDA two-tone intermodulation
 * -----------------------------------------------------------------------------
-* twotone.sp   two -30 dBm tones 20 MHz apart on the model
+* twotone.sp   two -30 dBm tones 20 MHz apart
 * -----------------------------------------------------------------------------
 
 * supply
 Vdd     vdd   0     {vdd}
 
-* model, enabled
+* amplifier on its board, enabled, no precharge
 * dut begin
-.include nilda_model.inc
-Nnilda  in    out   vdd   vdd   0   nilda_model
+.include ../netlist/nilda.sp
+.include board.inc
+Xiref   vdd   iref  nilda_iref
+Xlg     in    rfin  nilda_lg
+Xdut    vdd   0     rfin  out  iref  vdd  0  nilda
 * dut end
 
 * two tones in series, each -30 dBm available from 50 ohm
@@ -20,8 +23,6 @@ RL      out   0     50
 
 .control
 set num_threads=1
-pre_osdi nilda.osdi
-
 * The last 100 ns hold whole periods of both tones and both products.
 tran 2p 150n 50n 2p
 linearize v(vs) v(out)

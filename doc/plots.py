@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # plots.py  datasheet curves from a sign-off run folder
 # ----------------------------------------------------------------------------
-# Usage: python3 doc/plots.py build/signoff/nilda [corner] [source]
-# Writes doc/img/wake_CORNER.png and doc/img/sparams_CORNER.png.
+# Usage: python3 doc/plots.py build/signoff/nilda [corner] [source] [curves.json]
+# Writes doc/img/wake_CORNER.png and doc/img/sparams_CORNER.png, and with the
+# curves of `make model-curves` compression_CORNER.png and band_CORNER.png.
 
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -96,6 +98,44 @@ def sparams_plot(folder, corner, source_name):
     finish(figure, axis, f"S-parameters, {source_name}, {corner}", "lower left", f"sparams_{corner}.png")
 
 
+def compression_plot(curves):
+    corner = curves["corner"]
+    figure, axis = new_axis()
+    for source, style in (("transistors", "o-"), ("model", "s--")):
+        reading = curves[source]
+        label = "extraction" if source == "transistors" else "model"
+        axis.plot(reading["compression_pin_dbm"], reading["compression_gain_db"], style,
+                  markersize=3, label=label)
+    axis.set_xlabel("input power (dBm)")
+    axis.set_ylabel("transducer gain (dB)")
+    finish(figure, axis, f"Compression at 2.45 GHz, {corner}", "lower left", f"compression_{corner}.png")
+
+
+def band_plot(curves):
+    corner = curves["corner"]
+    figure, axis = new_axis()
+    right = axis.twinx()
+    for source, style in (("transistors", "-"), ("model", "--")):
+        reading = curves[source]
+        label = "extraction" if source == "transistors" else "model"
+        axis.plot(np.array(reading["frequency"]) / 1e9, reading["s21_db"], style, color="tab:blue",
+                  label=f"S21, {label}")
+        right.plot(np.array(reading["noise_frequency"]) / 1e9, reading["nf_db"], style, color="tab:red",
+                   label=f"NF, {label}")
+    axis.axvspan(2.40, 2.48, color="grey", alpha=0.2)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    right.set_ylabel("NF (dB)")
+    right.set_ylim(0, 6)
+    lines = axis.get_legend_handles_labels()
+    more = right.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], loc="lower center", fontsize=7)
+    axis.set_title(f"Gain and noise figure, {corner}")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / f"band_{corner}.png")
+
+
 def main():
     folder = Path(sys.argv[1])
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
@@ -103,6 +143,10 @@ def main():
     OUT.mkdir(exist_ok=True)
     wake_plot(folder, corner, source_name)
     sparams_plot(folder, corner, source_name)
+    if len(sys.argv) > 4:
+        curves = json.loads(Path(sys.argv[4]).read_text())
+        compression_plot(curves)
+        band_plot(curves)
 
 
 if __name__ == "__main__":

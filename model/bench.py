@@ -42,6 +42,7 @@ MODEL_LINES = {
     "sp.sp":          "Nnilda  in    out   vdd   vdd   0   nilda_model",
     "noise.sp":       "Nnilda  in    out   vdd   vdd   0   nilda_model",
     "compression.sp": "Nnilda  in    out   vdd   vdd   0   nilda_model",
+    "twotone.sp":     "Nnilda  in    out   vdd   vdd   0   nilda_model",
 }
 
 
@@ -77,9 +78,18 @@ def resolve_includes(text, replacements):
     return lines
 
 
-def write_deck(deck, folder, header, netlist=None, model=None):
+def edit(text, changes):
+    """Text with each old string, found exactly once, replaced."""
+    for old, new in changes.items():
+        if text.count(old) != 1:
+            raise MeasurementError(f"the deck holds {text.count(old)} copies of {old!r}, not one")
+        text = text.replace(old, new)
+    return text
+
+
+def write_deck(deck, folder, header, netlist=None, model=None, changes=None, name=None):
     """A bench deck with the corner's header, around the extracted macro or the model."""
-    text = (BENCH / deck).read_text()
+    text = edit((BENCH / deck).read_text(), changes or {})
     replacements = {}
     if model is not None:
         text = swap_dut(text, ".include nilda_model.inc\n" + MODEL_LINES[deck]) if deck in MODEL_LINES else text
@@ -90,7 +100,7 @@ def write_deck(deck, folder, header, netlist=None, model=None):
             f".include {netlist}", f".include {top_cell(folder)}"]
     lines = resolve_includes(text, replacements)
     lines[1:1] = [f".include {header}"]
-    path = folder / deck
+    path = folder / (name or deck)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -102,9 +112,10 @@ def prepare(folder):
     return folder
 
 
-def simulate(deck, folder, header, timeout, netlist=None, model=None):
+def simulate(deck, folder, header, timeout, netlist=None, model=None, changes=None, name=None):
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    run_ngspice(write_deck(deck, folder, header, netlist, model), timeout=timeout, environment=environment)
+    path = write_deck(deck, folder, header, netlist, model, changes, name)
+    run_ngspice(path, timeout=timeout, environment=environment)
 
 
 # -----------------------------------------------------------------------------
