@@ -15,6 +15,7 @@ import datetime
 import json
 import os
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -153,8 +154,13 @@ def make_devices():
     with open(DEVICES + ".json", "w") as f:
         json.dump(spec, f)
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"),
-                    DEVICES + ".json", DEVICES], check=True)
+    # The kit's PCell library writes and deletes fixed file names in the
+    # temporary folder as it loads, so two builds at once break each other
+    # unless each has a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"),
+                        DEVICES + ".json", DEVICES], check=True,
+                       env=dict(os.environ, TMPDIR=scratch))
     return {c.name: c for c in gdstk.read_gds(DEVICES).cells}
 
 

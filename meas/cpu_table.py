@@ -2,10 +2,11 @@
 # cpu_table.py  minutes of each bench run at each corner
 # ----------------------------------------------------------------------------
 # Usage: python3 meas/cpu_table.py build/signoff/nilda
-# A run's time is from its command file (run.log.cmd, written as ngspice
-# starts) to the last write of its log (run.log). Every run is one ngspice
-# thread, so this is its CPU time while the cores are not oversubscribed.
-# Mismatch samples are summed a corner.
+# A run's time is from its command file (run.log.cmd of a deck, command.log.cmd
+# of a command bench, written as it starts) to the last write of its log. Every
+# deck and every model bench run is one ngspice thread at a time, so this is
+# its CPU time while the cores are not oversubscribed; the flow bench runs on
+# up to two threads. Mismatch samples are summed a corner.
 
 import re
 import sys
@@ -21,16 +22,19 @@ from meas import MeasurementError
 SAMPLE = re.compile(r"^(.*)_sample_\d+$")
 
 
-def run_seconds(folder):
+LOGS = ("run.log", "command.log")
+
+
+def run_seconds(folder, log="run.log"):
     """Seconds from a run's command file to the last write of its log."""
     folder = Path(folder)
     try:
-        start = (folder / "run.log.cmd").stat().st_mtime
-        end = (folder / "run.log").stat().st_mtime
+        start = (folder / f"{log}.cmd").stat().st_mtime
+        end = (folder / log).stat().st_mtime
     except OSError as error:
         raise MeasurementError(f"{folder}: {error.strerror}: {error.filename}") from None
     if end < start:
-        raise MeasurementError(f"{folder}: run.log is older than run.log.cmd")
+        raise MeasurementError(f"{folder}: {log} is older than {log}.cmd")
     return end - start
 
 
@@ -40,9 +44,10 @@ def cpu_minutes(folder):
     if not spec.is_dir():
         raise MeasurementError(f"{spec} does not exist")
     table = defaultdict(dict)
-    for command in sorted(spec.glob("*/*/run.log.cmd")):
+    commands = [(path, log) for log in LOGS for path in spec.glob(f"*/*/{log}.cmd")]
+    for command, log in sorted(commands):
         run = command.parent
-        minutes = run_seconds(run) / 60.0
+        minutes = run_seconds(run, log) / 60.0
         sample = SAMPLE.match(run.name)
         key = sample.group(1) + " mismatch" if sample else run.name
         total, count = table[run.parent.name].get(key, (0.0, 0))
@@ -60,7 +65,7 @@ def main():
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    print("== minutes of each run, one ngspice thread a run (mismatch: all samples summed)")
+    print("== minutes of each run, one ngspice thread a run, the flow two (mismatch: all samples summed)")
     total = 0.0
     for bench in sorted(table):
         cells = []

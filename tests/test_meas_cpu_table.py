@@ -17,14 +17,14 @@ ROOT  = Path(__file__).resolve().parent.parent
 START = 1.8e9
 
 
-def make_run(folder, bench, run, seconds, log=True):
+def make_run(folder, bench, run, seconds, log=True, name="run.log"):
     path = folder / "spec" / bench / run
     path.mkdir(parents=True, exist_ok=True)
-    (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    os.utime(path / "run.log.cmd", (START, START))
+    (path / f"{name}.cmd").write_text("ngspice -b run.sp\n")
+    os.utime(path / f"{name}.cmd", (START, START))
     if log:
-        (path / "run.log").write_text("Note: done\n")
-        os.utime(path / "run.log", (START + seconds, START + seconds))
+        (path / name).write_text("Note: done\n")
+        os.utime(path / name, (START + seconds, START + seconds))
     return path
 
 
@@ -44,6 +44,22 @@ def test_mismatch_samples_are_summed(tmp_path):
     minutes, count = cpu_minutes(tmp_path)["noise"]["tt mismatch"]
     assert minutes == pytest.approx(0.4)
     assert count == 2
+
+
+def test_command_benches_are_counted(tmp_path):
+    make_run(tmp_path, "model", "tt", 120.0, name="command.log")
+    make_run(tmp_path, "model", "ss_cold", 150.0, name="command.log")
+    make_run(tmp_path, "sp", "tt", 3.0)
+    table = cpu_minutes(tmp_path)
+    assert table["model"]["tt"] == (pytest.approx(2.0), 1)
+    assert table["model"]["ss_cold"] == (pytest.approx(2.5), 1)
+    assert table["sp"]["tt"] == (pytest.approx(0.05), 1)
+
+
+def test_a_command_without_its_log_fails(tmp_path):
+    make_run(tmp_path, "flow", "tt", 60.0, log=False, name="command.log")
+    with pytest.raises(MeasurementError, match="command.log"):
+        cpu_minutes(tmp_path)
 
 
 def test_a_run_without_its_log_fails(tmp_path):
