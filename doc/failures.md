@@ -136,3 +136,27 @@ Two faults were met in the d_cosim bench of the sequencer around the amplifier's
 - Each count run first took 10.8 s, because ngspice caps the step at the print step: tran 0.1n
   over 7.5 us made 78,000 points. With tran 1n a run takes 2.2 s, and the pin edges move by
   0.05 ns.
+
+## 17. Model fit read the power-down current at EN's edge
+
+The first model bench printed idd_pd 0 at every corner. It took the supply current at the last
+sample before EN's 50% crossing, where the enable buffers on VDD already draw a 0.2 mA spike
+(negative, and clipped to 0). The fit now averages the current up to 2 ns before the edge, and
+reads 9.6 nA at tt and 0.57 uA at ff_hot, in line with the supply bench's VDD share.
+
+## 18. Two layout builds at once
+
+With a second fault that rebuilds the layout, the sign-off ran two `make gds` at once, and one
+stopped in the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre.py".
+The library writes and deletes fixed file names in the temporary folder as it loads. Each build
+now runs the PCells with a temporary folder of its own, and two builds side by side give the same
+GDS.
+
+## 19. Model compression against the transistors
+
+The cubic is fitted where the transistors' gain is 0.2 dB down (-20.8 dBm at tt), so that the
+model's IIP3 follows small-signal intermodulation. The transistors compress faster than a cubic
+past that point: `make model-curves` at tt reads P1dB -18.1 dBm on the extraction and -14.0 dBm on
+the model, and two-tone IIP3 -6.1 and -5.5 dBm at -35 and -30 dBm a tone on the extraction against
+-4.3 dBm on the model. This is not mended: a fit at 1 dB compression would match P1dB but put the
+model's IIP3 about 3 dB below the transistors' small-signal figure. The datasheet gives both.
