@@ -18,7 +18,7 @@ Xdut    vdd   0     rfin  out  iref  vdd  0  nilda
 * dut end
 
 * levels
-* Open-circuit amplitudes for -40 -34 -28 -24 -21 -19 -17 -15 dBm available
+* Open-circuit amplitudes for -40 -34 -28 -24 -21 -18 -15 -12 dBm available
 * from 50 ohm, each held 10 ns with a 0.2 ns step between them.
 Bsrc    vs    0     V = pwl(time,
 +   0,       6.325m,  10n,    6.325m,
@@ -26,9 +26,9 @@ Bsrc    vs    0     V = pwl(time,
 +   20.2n,   25.18m,  30n,    25.18m,
 +   30.2n,   39.91m,  40n,    39.91m,
 +   40.2n,   56.37m,  50n,    56.37m,
-+   50.2n,   70.96m,  60n,    70.96m,
-+   60.2n,   89.34m,  70n,    89.34m,
-+   70.2n,   112.5m,  80n,    112.5m)
++   50.2n,   79.62m,  60n,    79.62m,
++   60.2n,   112.5m,  70n,    112.5m,
++   70.2n,   158.9m,  80n,    158.9m)
 +   * sin(2 * pi * 2.45g * time)
 Rs      vs    in    50
 RL      out   0     50

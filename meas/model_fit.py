@@ -9,7 +9,7 @@ from meas.wake import enable_edge, period_sums, window_amplitude
 
 
 SOURCE_OHM     = 50.0
-FIT_DB         = 0.2
+FIT_DB         = 1.0
 SETTLE_DB      = 1.0
 FINAL_WINDOW   = 100e-9
 FINAL_FLATNESS = 0.005
@@ -92,7 +92,10 @@ def compression_fit(source_amplitudes, output_amplitudes, fit_db=FIT_DB):
     """a1 and a3 of y = a1 x - a3 x^3, a3 set where the compression reaches fit_db.
 
     A pure cubic compresses in proportion to A^2, so the fit gives back a
-    cubic's own a1 and a3 from any two levels that bracket fit_db."""
+    cubic's own a1 and a3 from any two levels that bracket fit_db. The
+    transistors compress faster than a cubic past 0.2 dB, so a3 is set at
+    the 1 dB point: the clamped cubic then follows their compression within
+    1 dB up to 12 dB past it, where a fit at 0.2 dB put P1dB 4 dB high."""
     squared, compression, a1 = compression_curve(source_amplitudes, output_amplitudes)
     at_fit = level_at(squared, compression, fit_db)
     if at_fit is None:

@@ -229,7 +229,6 @@ def main():
 
     # readings behind them
     print_figure("tran_gain_db", 20.0 * np.log10(measured["compression"]["a1"]))
-    print_figure("a3_fit_dbm", measured["compression"]["fit_dbm"])
     if measured["p1db_dbm"] is not None:
         print_figure("p1db_dbm", measured["p1db_dbm"])
     print_figure("iip3_cubic_dbm", iip3_dbm(10 ** (parameters["gain_db"] / 20), parameters["a3"]))

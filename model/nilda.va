@@ -13,7 +13,7 @@ module nilda(rfin, rfout, en, vdd, vss);
 
     // fitted per corner, defaults from the tt fit on the extracted core
     parameter real gain_db = 22.62;                 // S21 at 2.45 GHz, dB
-    parameter real a3      = 488.0   from [0:inf);  // cubic term at the input, 1/V^2
+    parameter real a3      = 1276.0  from [0:inf);  // cubic term at the input, 1/V^2
     parameter real nf_db   = 1.45    from [0:inf);  // noise figure at 2.45 GHz, dB
     parameter real tau     = 25.1e-9 from (0:inf);  // wake-up time constant, s
     parameter real idd_on  = 8.17e-3 from [0:inf);  // VDD current enabled, A

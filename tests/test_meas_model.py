@@ -10,7 +10,7 @@ from meas.model_fit import (amplitude_of, compression_fit, dbm, iip3_dbm, level_
 
 TONE = 2.45e9
 LEVEL_TIME = 10e-9
-LEVELS_DBM = [-40, -34, -28, -24, -21, -19, -17, -15]
+LEVELS_DBM = [-40, -34, -28, -24, -21, -18, -15, -12]
 
 
 def cubic(x, a1, a3):

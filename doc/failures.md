@@ -154,9 +154,11 @@ GDS.
 
 ## 19. Model compression against the transistors
 
-The cubic is fitted where the transistors' gain is 0.2 dB down (-20.8 dBm at tt), so that the
-model's IIP3 follows small-signal intermodulation. The transistors compress faster than a cubic
-past that point: `make model-curves` at tt reads P1dB -18.1 dBm on the extraction and -14.0 dBm on
-the model, and two-tone IIP3 -6.1 and -5.5 dBm at -35 and -30 dBm a tone on the extraction against
--4.3 dBm on the model. This is not mended: a fit at 1 dB compression would match P1dB but put the
-model's IIP3 about 3 dB below the transistors' small-signal figure. The datasheet gives both.
+The cubic was first fitted where the transistors' gain is 0.2 dB down (-20.8 dBm at tt), as the
+plan had it. The transistors compress faster than a cubic past that point, so the model's P1dB
+read -14.0 dBm against -18.1 dBm on the extraction (`make model-curves` at tt), and its gain was
+4.7 dB high at -6 dBm. Two-tone on the extraction read IIP3 -6.1, -5.5, -9.8 and -11.5 dBm at
+-35, -30, -25 and -20 dBm a tone, against -4.3 dBm on that model. The cubic is now fitted at the
+1 dB point, with the compression levels moved to -40 to -12 dBm to bracket it at every corner: the
+clamped cubic then follows the extraction within 1 dB from -40 to -6 dBm, and its IIP3 (-8.6 dBm
+at tt) lies between the transistors' figures at low and at high drive.
