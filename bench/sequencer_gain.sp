@@ -12,7 +12,7 @@ NILDA sequencer READY against the model's gain
 .include $ROOT/bench/nilda_seq.inc
 
 * slowest wake time constant
-* Pessimistic until the slowest corner's fitted value replaces it.
+* Above the slowest corner's fit, 38.4 ns at ss_cold in the model bench.
 .param tau_slowest = 40n
 
 * supplies

@@ -4,8 +4,9 @@ NILDA design review findings
 Two review rounds broke the plan before and after the first circuit, and each finding below is
 given with its failing case, its severity, the fix (or the reason there is none) and the test or
 run that covers it, with its result. "Sign-off run" is ``signoff run signoff/nilda.toml`` of
-2026-12-24 01:36 UTC on the extracted core (Magic, capacitance only, layout of commit 2ea218a),
-which ended SIGNOFF OPEN with every built row met. "Crossings" is ``make crossings`` of
+2026-12-24 03:40 UTC on the extracted core (Magic, capacitance only, commit 5fd6786), in which
+every row was met. "Model bench" is ``signoff sim signoff/nilda.toml model`` of 04:20 UTC with
+the cubic fitted at 1 dB (the code of commit 67f2ad3). "Crossings" is ``make crossings`` of
 01:14 UTC and "ron" is ``make ron`` of 01:15 UTC, both on the schematic. Severity is high where
 a locked row would fail, medium where a budget or a measurement would be wrong, and low where
 only margin is at stake.
@@ -79,9 +80,12 @@ The first round was held on the plan before any circuit existed.
      - medium
      - The sequencer is soft IP on VDDD with a clock-gated counter, reported apart from the
        macro's power-down row.
-     - rtl bench counts gated-clock edges while idle; the flow's power report.
-     - 0 gated edges while idle. The flow and its idle VDDD power are not built yet
-       (signoff/pending, flow).
+     - rtl bench counts gated-clock edges while idle; the flow bench (flow/run_flow.sh) reads
+       the routed sequencer's power report with the idle activities set.
+     - 0 gated edges while idle. Idle VDDD power 6.4 uW at 40 MHz (typical Liberty), the
+       synchroniser's two flops and the gate's latch; stated in the datasheet, apart from the
+       macro's power-down row (0.64 uA at ff_hot, VDD and IREF). Setup 11.13 ns, hold 0.10 ns,
+       no route violation (sign-off run). Pass.
    * - DR8
      - VCAS had no wake path.
      - high
@@ -98,10 +102,13 @@ The first round was held on the plan before any circuit existed.
      - The 2.45 GHz transient three times a corner could push CI past 30 minutes.
      - medium
      - One wake run a corner, 50 RF fingers, the tone from the wake request and a 0.6 us record;
-       the model's figures (not built yet) from short runs.
-     - Run minutes a bench and corner, printed by ``make test`` (meas/cpu_table.py).
-     - Wake 8.9 to 9.8 run-minutes a corner; every other bench under 0.7 run-minutes a corner,
-       mismatch included. The sign-off run took 10.2 min wall and 50 run-minutes on 8 cores.
+       the model bench fits its RC from a baseband bias transient without a tone, its gain from
+       .sp and its cubic from one 80 ns stepped-amplitude run; faults aim at short benches.
+     - Run minutes a bench and corner, deck and command benches, printed by ``make test``
+       (meas/cpu_table.py).
+     - Wake 8.9 to 9.8 run-minutes a corner, model bench 2.3 to 2.5 (model bench), flow about
+       1 minute on two threads, every other bench under 0.7 a corner. The sign-off run took
+       12.3 min wall on 8 cores, 72 CPU-minutes.
    * - DR11
      - During PRE the bias nodes are charge-limited: 50 uA into 7.5 pF takes 90 to 130 ns.
      - high
@@ -182,3 +189,37 @@ The second round was held on the first circuit, with its schematic in hand.
        series with a nearly reactive chip input, so abs(S11) is 0.99; 1.05 needs about 70 ohm
        of input resistance at 10 GHz, which the amplifier cannot add without spending it in
        band too.
+
+3. Lesser observations
+----------------------
+
+The lesser observations of the first round were taken in as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 25 20
+
+   * - observation
+     - fix
+     - test or run
+     - result
+   * - A pure cubic folds back above its own P1dB, and a3 should be fitted at 0.2 dB
+       compression or less.
+     - The model's cubic is held at its peak beyond it. a3 is fitted at 1 dB, not 0.2 dB: the
+       transistors compress faster than a cubic, and a 0.2 dB fit put the model's P1dB 4 dB
+       high (doc/failures.md, 19).
+     - tests/test_model.py (clamp, two-tone of a cubic); tests/test_meas_model.py (fit of a
+       known cubic); ``make model-curves`` at tt.
+     - The clamp holds the output at 2/3 a1 x_peak within 1%; a known a1 and a3 come back
+       within 1%. Model IIP3 -9.49 to -7.74 dBm (model bench). Pass.
+   * - A failed .meas keeps its old value.
+     - The model bench takes no figure from .meas: each is measured in Python from a written
+       record, and a missing or garbled record fails the bench.
+     - tests/test_meas_model.py (records cut short, with a NaN, without an EN edge).
+     - Each must fail, and does. Pass.
+   * - d_cosim bridges default to 1.0 V and 0.5 V.
+     - Bridge levels from vddd, reset held low through the operating point, EN checked before
+       the wake edge.
+     - Wake bench (en_before_mv); the sequencer's d_cosim bench around the model.
+     - EN 0.005 mV at most before the edge (sign-off run); 622 checks of the d_cosim bench
+       pass. Pass.

@@ -37,11 +37,12 @@ series with 3 kohm (Rp1, Rp3) charge Cin and Cc from the bias nodes without load
 ### 2.1 The specification's rows
 
 The table below gives every locked row from `signoff run signoff/nilda.toml` (ngspice 45, run
-2026-12-24 01:36 UTC, commit 2ea218a's layout), which ended SIGNOFF OPEN: every built row is met,
-and the rows of the model and the sequencer's flow are open (section 3). The core is simulated as
-extracted by Magic (capacitance only) in every bench; the wake and function rows also hold the
-kit's sg13g2 buffers of the sequencer, which signoff lists as schematic. Power is locked at tt
-alone, as the specification states it.
+2026-12-24 03:40 UTC, commit 5fd6786), in which every row was met; the model's rows are from the
+model bench with its cubic fitted at 1 dB compression (04:20 UTC, the code of commit 67f2ad3).
+The core is simulated as extracted by Magic (capacitance only) in every bench; the wake and
+function rows also hold the kit's sg13g2 buffers of the sequencer, which signoff lists as
+schematic. Power is locked at tt alone, as the specification states it. The datasheet
+(doc/datasheet.md) gives every figure over the corners.
 
 | row | limit | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
@@ -58,15 +59,19 @@ alone, as the specification states it.
 | power-down current, VDD + IREF | <= 5 uA | 0.64 uA | ff_hot | 0.0001 to 0.64 uA | extraction |
 | gain, 10 mismatch samples (tt) | >= 12 dB | 21.71 dB | tt | 21.71 to 23.41 dB | extraction |
 | NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.49 dB | tt | 1.41 to 1.49 dB | extraction |
-| sequencer bench failures, unknowns | 0, 0 | 0, 0 | | | Icarus |
-| model gain error, IIP3 on the model | <= 0.5 dB, >= -10 dBm | not built | | | |
-| sequencer setup, hold, route | >= 0, >= 0, 0 | not built | | | |
+| model gain against the extraction | <= 0.5 dB | 0.007 dB | ff_cold | 0.005 to 0.007 dB | model and extraction |
+| IIP3 on the model, stretch | >= -10 dBm | -9.49 dBm | ff_cold | -9.49 to -7.74 dBm | model |
+| sequencer bench failures, unknowns (Icarus and d_cosim around the model) | 0, 0 | 0, 0 | | | Icarus, model |
+| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 11.13 ns | slow | | routed netlist |
+| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.10 ns | fast | | routed netlist |
+| sequencer detailed-route violations | 0 | 0 | | | routed layout |
 
 `signoff run signoff/nilda_core.toml` (01:58 UTC) on the drawn core alone ended SIGNOFF PASS:
 zero DRC errors in the kit's decks, LVS matched, and core_gain 21.43 to 23.49 dB over the five
 corners. The planted faults are caught: the stage-1 replica left at its old finger width fails
-the power row (15.4 mW at tt), the PRE counter slip fails the sequencer bench, and a via left out
-of the replica cascode's gate fails LVS.
+the power row (15.4 mW at tt), the VCAS header wired to ENH instead of ENB fails the power-down
+row (398 uA at tt) and moves the model's idd_pd from 9.6 nA to 0.4 mA, the PRE counter slip fails
+the sequencer bench, and a via left out of the replica cascode's gate fails LVS.
 
 ### 2.2 Bias and supply
 
@@ -147,7 +152,7 @@ READY (400 ns), and two of 1.2 us, 106 ns apart. At vddd/2 on the buffered pins 
 after EN, and all three must fall 2 to 3 clocks after the request ends, or with PRE if that is
 later; every edge within 1 ns after a clock edge (the pins follow it by 0.13 to 0.29 ns). With
 the default counts and a -40 dBm tone (bench/sequencer_gain.sp, wake time constant tau_slowest
-= 40 ns until the slowest corner's fitted value replaces it), READY must rise after the model's
+= 40 ns, above the model bench's slowest fit of 38.4 ns at ss_cold), READY must rise after the model's
 gain is within 1 dB of final. The gain gets there 88.8 ns after EN and READY 911 ns later. All
 622 checks pass; the PRE counter slip fails 49 of them here, besides 101 in Icarus. The whole
 bench takes 28 to 35 s of one core.
@@ -181,8 +186,7 @@ signoff/nilda.limits.toml (the macro, kind models, with the extracted core throu
 and signoff/nilda_core.limits.toml (the drawn core, kind analog, with DRC, LVS and extraction).
 Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet
 stand in signoff/pending, which CI prints; while any stand there the macro's run ends SIGNOFF
-OPEN. They are now the Verilog-A model and its rows, the sequencer's OpenROAD flow and its rows,
-the second circuit fault, the datasheet, the on-chip Lg, and the own script for LU.b and the
+OPEN. They are now the on-chip Lg, which is later work, and the own script for LU.b and the
 wide-metal spacing rules, which is not written because the sign-off's DRC runs the kit's deck
 that holds exactly those rules.
 
@@ -198,12 +202,16 @@ The commands are listed below.
 | `make signoff` | both `signoff run`s alone |
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
 | `make crossings`, `make ron` | the design-time runs of design/nilda_design.toml (doc/crossings.md) |
-| `make plots`, `make layout-png` | the README's curves and layout picture |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run_flow.sh) into build/flow |
+| `make model-curves` | the model against the extracted macro at tt: band, fine compression sweep, two-tone levels (about 30 minutes, outside CI) |
+| `make touchstone` | the extracted macro's S-parameters at each corner into build/touchstone |
+| `make plots`, `make layout-png` | the datasheet's curves and layout picture |
 | `make tables` | regenerates the sizing tables in size/tables |
 
 `.ci/run` installs the Python packages in build/venv and calls `make test`. It needs ngspice 45
-with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13, KLayout with its Python
-($PYTHON_EXE), Magic, Netgen, the IHP kit in $PDK_ROOT and `signoff`.
+with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13, OpenVAF, OpenROAD and Yosys
+with OpenROAD-flow-scripts in $FLOW_HOME, KLayout with its Python ($PYTHON_EXE), Magic, Netgen,
+the IHP kit in $PDK_ROOT and `signoff`.
 
 ## 5. Files
 
@@ -211,10 +219,12 @@ with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13, KLayout with 
 |---|---|
 | netlist/ | one block a file: bias, stage1, tank, stage2, pd, core, spiral, top |
 | bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; board parts; the sequencer's d_cosim driver and its decks around the model |
+| model/ | the Verilog-A model, the model bench that fits it at each corner, and its long curves |
+| flow/ | the sequencer's ORFS configuration, SDC and flow script |
 | layout/ | the gdstk script of the core, its KLayout PCell helper and its plot |
 | rtl/ | the wake sequencer, its clock gate, its self-checking testbench and the script that runs it with the d_cosim bench |
 | meas/ | measurement code used by the benches' post scripts, the sequencer's d_cosim bench, and the run-time table |
 | size/ | gm/ID, fT, Cgs and leakage tables, the coil one-port table, first sizes and Friis budget |
-| design/ | the design-time configuration: the crossings and the schematic-only benches |
+| design/ | the design-time configurations: the crossings, the schematic-only benches and the model curves |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review table, design failures, crossings, plots |
+| doc/ | datasheet, design review table, design failures, crossings, plots |

@@ -1,0 +1,323 @@
+# NILDA datasheet: duty-cycled 2.45 GHz low-noise amplifier, IHP SG13G2
+
+## 1. Description
+
+NILDA is a hard-IP low-noise amplifier for the 2.40 to 2.48 GHz receiver of a low-power radio. It
+wakes from power-down to within 1 dB of full gain in 38 to 77 ns, so that the radio can sleep
+between packets and still catch the preamble. An inductively degenerated cascode stage with an LC
+drain tank sets the noise figure (1.1 to 1.7 dB over the corners), and a common-source stage with
+an L-C match drives 50 ohm. A replica bias mirror, precharge switches driven by the PRE pin, and a
+power-down network that pulls every gate to a rail and cuts the reference current make up the
+rest of the macro. A small wake sequencer (soft IP, SystemVerilog) runs in the radio's digital
+domain and drives EN and PRE. The macro uses the kit's sg13_lv MOS, cap_cmim and rppd only.
+
+Every figure below names its run and its source. "Extraction" is the Magic-extracted core
+(capacitance only) with the coils' pi model and the 150 fF pad estimate in the top cell; "model"
+is the Verilog-A model of section 8; "schematic" is the hand-written netlist. The sign-off run is
+`signoff run signoff/nilda.toml` of 2026-12-24 03:40 UTC (commit 5fd6786), unless a table says
+otherwise.
+
+## 2. Block diagram
+
+The diagram shows the macro `nilda` between its board parts. The core `nilda_core` holds every
+transistor, capacitor and resistor; the coils Ls, Ld and Lo sit in the top cell.
+
+```
+ board                   | nilda (VDD, VSS)                                            | board
+ Vsrc-50R-Lg 6.8 nH Q 40 -+- RFIN -||- G1 -M1=M2- D1 -||- G3 -M3- D3 -||- RFOUT -+- RL 50R
+                         |  pad   Cin  |   |  VCAS | Cc    |   |   |  Co   |      |
+                         |  150 fF    Rb1  S1    Ld||Cd||Rd Rb3  VSS  Lo   Ro     |
+                         |             |   Ls     VDD      |         VDD   VSS    |
+ IREF (50 uA source) ----+-[ nilda_pd: EN buffers, pull-downs, VCAS header, IREF cut-off ]-- EN
+                         |  [ nilda_bias: replicas of M1 and M3, followers, PRE switches ]-- PRE
+ nilda_seq (VDDD domain, 40 MHz) -- kit sg13g2 buffers on VDDD --> EN, PRE
+```
+
+## 3. Pins
+
+The macro's pins are listed below. The core `nilda_core` has seven more (S1, D1, D3 to the coils,
+and X1, FG1, X3, FG3, joined in pairs in the top cell).
+
+| pin | direction | description |
+|---|---|---|
+| RFIN | input | RF input, through the board's 6.8 nH Lg from a 50 ohm source |
+| RFOUT | output | RF output into 50 ohm, AC-coupled on chip |
+| EN | input | enable, VDDD logic levels; low is power-down |
+| PRE | input | precharge pulse, VDDD logic levels, high only while EN is high |
+| IREF | input | 50 uA reference current into the macro, cut off in power-down |
+| VDD | supply | 1.14 to 1.26 V |
+| VSS | supply | ground |
+
+## 4. Operating conditions
+
+The macro is specified over the ranges below; the five sign-off corners span them.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.14 | 1.20 | 1.26 | V |
+| VDDD (EN, PRE levels) | 1.08 | 1.20 | 1.32 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| IREF | | 50 | | uA |
+| source and load impedance | | 50 | | ohm |
+| Lg on the board (Q 40 at 2.45 GHz) | | 6.8 | | nH |
+| sequencer clock | | 40 | | MHz |
+
+The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C) and ss_cold (1.14 V, -40 C) with the
+kit's worst-case passives, and ff_cold (1.26 V, -40 C) and ff_hot (1.26 V, 85 C) with its
+best-case passives.
+
+## 5. Electrical characteristics
+
+### 5.1 RF
+
+The RF figures below are over the five corners, at 2.45 GHz unless a range is given, from the
+sign-off run (extraction). Min and max are the least and greatest corner, typ is tt.
+
+| parameter | min | typ | max | unit | limit | bench |
+|---|---|---|---|---|---|---|
+| gain S21 | 21.43 | 22.62 | 23.49 | dB | >= 12 | sp |
+| S11, worst over 2.40 to 2.48 GHz | -16.34 | -15.83 | -14.43 | dB | <= -8 | sp |
+| S22, worst over 2.40 to 2.48 GHz | -21.13 | -15.51 | -12.82 | dB | | sp |
+| stability, least mu 0.1 to 10 GHz | 1.0075 | 1.0077 | 1.0079 | | > 1 | sp |
+| noise figure | 1.14 | 1.45 | 1.73 | dB | <= 4.5 | noise |
+| transducer gain in transient, -40 dBm tone | 21.35 | 22.58 | 23.48 | dB | >= 12 | wake |
+| input P1dB | -18.97 | -18.08 | -17.34 | dBm | | model (transistor part) |
+
+The least mu falls at 0.1 GHz at every corner, where the input is nearly lossless behind the
+board's Lg. From 0.5 GHz up the least mu is 1.0083 to 1.0093, at 10 GHz. The input P1dB is read
+from the model bench's compression run on the extracted macro (`p1db_dbm`).
+
+Two-tone intermodulation was run on the extracted macro at tt only, because a record of whole
+periods of both tones takes about 9 minutes a level (`make model-curves`, 2026-12-24 03:33 UTC,
+commit 690184e, extraction; tones at 2.44 and 2.46 GHz). The worse of the two third-order products
+gives the IIP3 below.
+
+| input power per tone (dBm) | -35 | -30 | -25 | -20 |
+|---|---|---|---|---|
+| IM3 (dBc) | -57.9 | -48.9 | -30.5 | -17.0 |
+| IIP3 (dBm) | -6.1 | -5.5 | -9.8 | -11.5 |
+
+### 5.2 Supply and bias
+
+The supply figures below are from the supply bench of the sign-off run (extraction). Power is
+enabled with no signal, VDD and the IREF pin together; power-down current is from both pins.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
+|---|---|---|---|---|---|---|---|
+| supply power, enabled | 9.87 | 8.77 | 8.19 | 10.84 | 11.72 | mW | <= 12 at tt |
+| stage 1 current | 5.29 | 5.01 | 4.78 | 5.50 | 5.88 | mA | |
+| stage 2 current | 2.67 | 2.44 | 2.16 | 2.83 | 3.15 | mA | |
+| bias branch, IREF included | 0.26 | 0.25 | 0.24 | 0.27 | 0.27 | mA | |
+| power-down current | 0.011 | 0.024 | 0.0001 | 0.004 | 0.64 | uA | <= 5 |
+
+The stage currents are held by replicas of M1 and M3: stage 1 draws -4% to +18% of its 5.0 mA
+budget and stage 2 -14% to +26% of its 2.5 mA. The sequencer's own VDDD current is not part of the power-down figure
+(section 9).
+
+### 5.3 Wake-up
+
+The wake bench runs the whole macro with the sequencer in d_cosim, its outputs through kit
+sg13g2_buf_4 cells on VDDD, and a -40 dBm tone at 2.45 GHz (sign-off run; the core is extracted,
+the kit buffers are schematic). t_wake runs from EN's 50% crossing to the last exit of the gain
+from within 1 dB of its settled value. The release step is the settled gain less the gain in the
+20 ns before PRE falls.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
+|---|---|---|---|---|---|---|---|
+| t_wake, 200 ns PRE pulse | 49.9 | 63.4 | 77.2 | 41.3 | 37.8 | ns | <= 1000, stretch <= 300 |
+| release step at PRE's fall | 0.002 | 0.007 | 0.009 | 0.003 | -0.005 | dB | |
+
+With a sequencer that never pulses PRE (`make wake-nopre`, 2026-12-24 01:49 UTC, extraction) the
+macro wakes in 150.1 ns at tt and 195.1 ns at ss_cold.
+
+### 5.4 Bias loops and mismatch
+
+The replica loops are feedback amplifiers, each broken with a Tian probe at its follower's gate on
+the whole macro (loops bench of the sign-off run, extraction).
+
+| parameter | min | typ | max | unit | limit |
+|---|---|---|---|---|---|
+| phase margin, stage 1 loop | 73.4 | 73.6 | 85.9 | deg | >= 45 |
+| phase margin, stage 2 loop | 70.0 | 70.4 | 71.9 | deg | >= 45 |
+| DC loop gain, stage 1 loop | 23.5 | 33.7 | 33.7 | dB | |
+| DC loop gain, stage 2 loop | 21.9 | 23.4 | 24.4 | dB | |
+
+Over 10 fixed-seed mismatch samples at tt (sign-off run, extraction) S21 is 21.71 to 23.41 dB and
+the noise figure 1.41 to 1.49 dB.
+
+## 6. Typical curves
+
+The curves are made by `make plots` (doc/plots.py) from the sign-off run's folder and the run of
+`make model-curves`, at tt.
+
+S-parameters of the extracted macro on its board (sign-off run, extraction):
+
+![S-parameters at tt](img/sparams_tt.png)
+
+Gain and noise figure over 2.3 to 2.6 GHz, extraction against the model (`make model-curves`):
+
+![gain and NF at tt](img/band_tt.png)
+
+Wake-up with a -40 dBm tone (sign-off run, extraction with the kit buffers as schematic):
+
+![wake-up at tt](img/wake_tt.png)
+
+Compression at 2.45 GHz, extraction against the model (`make model-curves`):
+
+![compression at tt](img/compression_tt.png)
+
+## 7. Power-down and wake-up
+
+With EN low, the power-down network pulls G1, G3, VG1, VG3, VCAS and the mirror's input to VSS and
+opens the IREF transmission gate, so the macro draws only leakage from VDD and IREF. When EN rises,
+the VCAS header turns on within 3 ns and the mirror starts. PRE, high for the first 200 ns, lets
+the replica followers charge Cin and Cc through 3 kohm from the bias nodes; no switch loads the RF
+gates, so the gain is within 1 dB of final while PRE is still high, and PRE's fall moves it by
+less than 0.01 dB. A sequencer that never pulses PRE still leaves a working amplifier, only slower
+(section 5.3).
+
+The sequencer `nilda_seq` synchronises the asynchronous wake request with two flops, then raises
+EN and PRE on one clock edge, drops PRE after pre_cycles clocks and raises READY after
+ready_cycles clocks. Wake low drops all three at once, except that a wake shorter than the PRE
+pulse still gives one whole pulse. Its ports are listed below.
+
+| port | direction | width | description |
+|---|---|---|---|
+| clk | input | 1 | 40 MHz clock, free running |
+| rst_n | input | 1 | asynchronous reset, low active |
+| wake | input | 1 | wake request, asynchronous |
+| pre_cycles | input | 4 | PRE pulse length in clocks; 0 never pulses PRE |
+| ready_cycles | input | 6 | EN to READY in clocks |
+| en, pre | output | 1 | to the macro's EN and PRE through VDDD buffers |
+| ready | output | 1 | gain settled, to the radio |
+
+The two counts are static register fields of the radio, with the defaults below.
+
+| field | bits | default | at 40 MHz | note |
+|---|---|---|---|---|
+| pre_cycles | 4 | 8 | 200 ns | t_wake is 38 to 77 ns with this pulse |
+| ready_cycles | 6 | 40 | 1000 ns | the wake-up row's limit; READY follows the 1 dB point |
+
+The timing below was measured on the buffered pins at vddd/2 in the sequencer's d_cosim bench
+around the model (rtl bench of the sign-off run, tt, 1.2 V).
+
+| event | delay | tolerance |
+|---|---|---|
+| wake rising to EN and PRE rising | 2 to 3 clocks | edge within 1 ns after a clock edge |
+| EN rising to PRE falling | pre_cycles clocks | |
+| EN rising to READY rising | ready_cycles clocks | |
+| wake falling to EN, PRE and READY falling | 2 to 3 clocks, or with PRE's end if later | |
+| clock edge to pin edge | 0.13 to 0.29 ns | |
+
+## 8. Behavioural model
+
+`model/nilda.va` is a Verilog-A model for OpenVAF of the macro with its board Lg. Its ports are
+(rfin, rfout, en, vdd, vss): rfin is the board side of Lg. It holds a 50 ohm input and output, a
+voltage gain a1 that sets S21, an input-referred white noise source that sets the noise figure, a
+cubic a1 x - a3 x^3 held at its peak beyond it, one RC state (tau) that the gain follows after EN
+crosses VDD/2, and a VDD current that follows the same state from idd_pd to idd_on. It does not
+model the band shape, S11, S22, S12 or the IREF pin.
+
+The model bench (`python3 -m model.bench`, one command a corner) fits the parameters on the
+extracted macro at each corner: gain from .sp and noise figure from .noise at 2.45 GHz, a3 where an
+eight-level single-tone transient (-40 to -12 dBm, 10 ns a level) is 1 dB compressed, tau from a
+baseband transient without a tone (the time the supply current takes to come within 10.9% of its
+step, over 2.216), and the two currents from the same run. The parameters below are from the model
+bench at 2026-12-24 04:20 UTC (`signoff sim signoff/nilda.toml model`, the code of commit 67f2ad3).
+
+| corner | gain_db (dB) | a3 (1/V2) | nf_db (dB) | tau (ns) | idd_on (mA) | idd_pd (nA) |
+|---|---|---|---|---|---|---|
+| tt      | 22.62 | 1276 | 1.449 | 25.1 | 8.17 | 9.6 |
+| ss_hot  | 21.43 |  918 | 1.731 | 32.4 | 7.65 | 19.3 |
+| ss_cold | 22.61 | 1173 | 1.136 | 38.4 | 7.14 | 0.11 |
+| ff_cold | 23.49 | 1729 | 1.155 | 20.5 | 8.56 | 3.9 |
+| ff_hot  | 22.45 | 1380 | 1.729 | 18.7 | 9.25 | 567 |
+
+The same bench then runs the model at that corner through the sp and noise decks, a wake deck with
+a -40 dBm tone and a two-tone deck (-30 dBm a tone at 2.44 and 2.46 GHz), and compares it with the
+extraction in the table below. The gain error is the worse of the model's S21 and its settled
+transient gain, each against the extraction's S21; the limit is 0.5 dB. The wake times of the
+extraction are from the sign-off run's wake bench.
+
+| corner | gain error (dB) | model IIP3 (dBm) | extraction P1dB (dBm) | model t_wake (ns) | extraction t_wake (ns) |
+|---|---|---|---|---|---|
+| tt      | 0.006 | -8.59 | -18.13 | 55.8 | 49.9 |
+| ss_hot  | 0.005 | -7.74 | -17.30 | 71.9 | 63.4 |
+| ss_cold | 0.006 | -8.22 | -17.78 | 85.2 | 77.2 |
+| ff_cold | 0.007 | -9.49 | -19.02 | 45.6 | 41.3 |
+| ff_hot  | 0.007 | -9.02 | -18.56 | 41.5 | 37.8 |
+
+The model's IIP3 meets the specification's stretch figure of -10 dBm at every corner. It follows
+from a cubic that matches the transistors' 1 dB compression point, so it lies between the
+extraction's two-tone figures at low drive (-5.5 to -6.1 dBm) and at -25 dBm a tone (-9.8 dBm)
+of section 5.1. The model's wake-up is 8 to 12% slower than the extraction's, because one RC
+state stands for a dead time of about 30 ns followed by a steep rise. The model's gain and noise
+figure do not depend on frequency: over 2.3 to 2.6 GHz the extraction's S21 falls up to 0.67 dB
+below the model's and its noise figure stays within 0.08 dB of it (`make model-curves`, tt).
+
+The model is used as below, with the card of the corner wanted.
+
+```
+.model nilda_model nilda gain_db=22.62 a3=1276 nf_db=1.449 tau=25.1n idd_on=8.17m idd_pd=9.6n
+Nlna    rfin  rfout  en  vdd  0  nilda_model
+.control
+pre_osdi nilda.osdi
+.endc
+```
+
+## 9. Wake sequencer (soft IP)
+
+The sequencer is synthesised into the radio's always-on VDDD domain and is not part of the macro.
+It was placed and routed by the kit's stock OpenROAD flow at 40 MHz (flow bench of the sign-off
+run, `flow/run_flow.sh`), timed one corner at a time on the routed design with a 5% derate.
+
+| parameter | value | unit | limit |
+|---|---|---|---|
+| cells (fillers not counted) | 128 | | |
+| cell area | 1711 | um2 | |
+| core area of the trial block | 9435 | um2 | |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 11.13 | ns | >= 0 |
+| worst hold slack, slow and fast | 0.10 | ns | >= 0 |
+| detailed-route violations | 0 | | 0 |
+| idle VDDD power at 40 MHz, typical Liberty | 6.4 | uW | |
+
+Idle, only the synchroniser's two flops and the clock gate's latch see the clock, so the figure
+is theirs. It is reported here and not in the macro's power-down current, which is VDD and IREF
+only. The clock net's own charge belongs to the radio's clock driver and is not in it.
+
+## 10. Layout
+
+The core measures 264.5 by 141.7 um, 37,092 um2 by the sign-off of the drawn core (coils and pad
+not included), with 1,361 fF of extracted wiring capacitance. RFIN is on the west edge with Cin
+beside it, RFOUT on the east edge, the coil ports S1, D1 and D3 on TopMetal2 along the north edge,
+and the bias and power-down rows along the south edge. The replicas sit beside their stage devices
+with a dummy finger each side, and a ring of substrate ties surrounds the core.
+`signoff run signoff/nilda_core.toml` passes the kit's DRC with zero errors and matches in LVS.
+
+![layout of nilda_core](img/nilda_core_layout.png)
+
+## 11. Views for integration
+
+The following views are made from the sources by the Makefile.
+
+| view | made by | where |
+|---|---|---|
+| GDS of the core | `make gds` | build/gds/nilda_core.gds |
+| S-parameters of the extracted macro on its board, 0.1 to 10 GHz, each corner | `make touchstone` | build/touchstone/nilda_CORNER.s2p |
+| Verilog-A model and its fitted card for each corner | `make signoff` (model bench) | model/nilda.va, build/signoff/nilda/spec/model/CORNER/model/nilda_model.inc |
+| netlists | | netlist/ |
+
+## 12. Not met and not built
+
+The items below stand in signoff/pending or are budgets of the design that were missed.
+
+- At ff_hot stage 1 draws 18% and stage 2 26% more than their budgets of 5.0 and 2.5 mA, against
+  a design budget of +-15% that no locked row holds. Three attempts are recorded in
+  doc/failures.md (10).
+- The least mu from 0.5 GHz is 1.008 against a design budget of 1.05, because the board's Lg is
+  nearly reactive at 10 GHz. The locked row (mu above 1 from 0.1 to 10 GHz) is met.
+- Lg is a board part. An on-chip Lg drawn as a dual-layer spiral, with its noise cost, is later
+  work.
+- The specification asks for an own script that measures the kit's LU.b and wide-metal spacing
+  rules. It is not written, because the sign-off's DRC runs the kit's deck, which holds exactly
+  those rules, and the project writes no check that its sign-off makes.
