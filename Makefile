@@ -74,7 +74,7 @@ plots:
 	    build/model_curves/spec/curves/tt/curves.json
 
 # Model against the extracted macro at tt over the band, a fine compression
-# sweep and four two-tone levels: about 15 minutes, too long for CI.
+# sweep and four two-tone levels: 20 to 30 minutes, too long for CI.
 CURVES = design/nilda_curves.toml
 .PHONY: model-curves touchstone
 model-curves: gds

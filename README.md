@@ -203,7 +203,7 @@ The commands are listed below.
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
 | `make crossings`, `make ron` | the design-time runs of design/nilda_design.toml (doc/crossings.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run_flow.sh) into build/flow |
-| `make model-curves` | the model against the extracted macro at tt: band, fine compression sweep, two-tone levels (about 30 minutes, outside CI) |
+| `make model-curves` | the model against the extracted macro at tt: band, fine compression sweep, two-tone levels (20 to 30 minutes, outside CI) |
 | `make touchstone` | the extracted macro's S-parameters at each corner into build/touchstone |
 | `make plots`, `make layout-png` | the datasheet's curves and layout picture |
 | `make tables` | regenerates the sizing tables in size/tables |

@@ -81,21 +81,22 @@ sign-off run (extraction). Min and max are the least and greatest corner, typ is
 | stability, least mu 0.1 to 10 GHz | 1.0075 | 1.0077 | 1.0079 | | > 1 | sp |
 | noise figure | 1.14 | 1.45 | 1.73 | dB | <= 4.5 | noise |
 | transducer gain in transient, -40 dBm tone | 21.35 | 22.58 | 23.48 | dB | >= 12 | wake |
-| input P1dB | -18.97 | -18.08 | -17.34 | dBm | | model (transistor part) |
+| input P1dB | -19.02 | -18.13 | -17.30 | dBm | | model bench, extraction |
 
 The least mu falls at 0.1 GHz at every corner, where the input is nearly lossless behind the
 board's Lg. From 0.5 GHz up the least mu is 1.0083 to 1.0093, at 10 GHz. The input P1dB is read
-from the model bench's compression run on the extracted macro (`p1db_dbm`).
+from the model bench's compression run on the extracted macro (`p1db_dbm`, 04:20 UTC, section 8).
 
-Two-tone intermodulation was run on the extracted macro at tt only, because a record of whole
-periods of both tones takes about 9 minutes a level (`make model-curves`, 2026-12-24 03:33 UTC,
-commit 690184e, extraction; tones at 2.44 and 2.46 GHz). The worse of the two third-order products
-gives the IIP3 below.
+Two-tone intermodulation was run at tt only, because 100 ns of both tones takes about 2 minutes
+of the extracted macro a level (`make model-curves` of 2026-12-24 04:17 UTC, the code of commit
+67f2ad3; tones at 2.44 and 2.46 GHz). The worse of the two third-order products gives the IIP3
+below, on the extraction and on the model.
 
 | input power per tone (dBm) | -35 | -30 | -25 | -20 |
 |---|---|---|---|---|
-| IM3 (dBc) | -57.9 | -48.9 | -30.5 | -17.0 |
-| IIP3 (dBm) | -6.1 | -5.5 | -9.8 | -11.5 |
+| IM3, extraction (dBc) | -57.9 | -48.9 | -30.5 | -17.0 |
+| IIP3, extraction (dBm) | -6.1 | -5.5 | -9.8 | -11.5 |
+| IIP3, model (dBm) | -8.5 | -8.6 | -8.8 | -9.5 |
 
 ### 5.2 Supply and bias
 
@@ -250,7 +251,8 @@ extraction are from the sign-off run's wake bench.
 The model's IIP3 meets the specification's stretch figure of -10 dBm at every corner. It follows
 from a cubic that matches the transistors' 1 dB compression point, so it lies between the
 extraction's two-tone figures at low drive (-5.5 to -6.1 dBm) and at -25 dBm a tone (-9.8 dBm)
-of section 5.1. The model's wake-up is 8 to 12% slower than the extraction's, because one RC
+of section 5.1. Its compression follows the extraction within 0.83 dB from -40 to -6 dBm, and
+its P1dB at tt is -18.14 dBm against -18.09 dBm (`make model-curves`). The model's wake-up is 8 to 12% slower than the extraction's, because one RC
 state stands for a dead time of about 30 ns followed by a steep rise. The model's gain and noise
 figure do not depend on frequency: over 2.3 to 2.6 GHz the extraction's S21 falls up to 0.67 dB
 below the model's and its noise figure stays within 0.08 dB of it (`make model-curves`, tt).

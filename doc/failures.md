@@ -160,5 +160,6 @@ read -14.0 dBm against -18.1 dBm on the extraction (`make model-curves` at tt), 
 4.7 dB high at -6 dBm. Two-tone on the extraction read IIP3 -6.1, -5.5, -9.8 and -11.5 dBm at
 -35, -30, -25 and -20 dBm a tone, against -4.3 dBm on that model. The cubic is now fitted at the
 1 dB point, with the compression levels moved to -40 to -12 dBm to bracket it at every corner: the
-clamped cubic then follows the extraction within 1 dB from -40 to -6 dBm, and its IIP3 (-8.6 dBm
-at tt) lies between the transistors' figures at low and at high drive.
+clamped cubic then follows the extraction within 0.83 dB from -40 to -6 dBm (`make model-curves`
+of 04:17 UTC), and its IIP3 (-8.6 dBm at tt) lies between the transistors' figures at low and at
+high drive.
