@@ -283,6 +283,11 @@ run, `flow/run_flow.sh`), timed one corner at a time on the routed design with a
 | detailed-route violations | 0 | | 0 |
 | idle VDDD power at 40 MHz, typical Liberty | 6.4 | uW | |
 
+The constraints (flow/nilda_seq.sdc) assume the integration below, which the radio must keep:
+wake is asynchronous and reaches only the synchroniser; rst_n is released while wake is low;
+pre_cycles and ready_cycles come from a register on clk (5 ns input delay) and change only while
+the sequencer is idle; and each output settles within 5 ns of the cycle's end into 0.1 pF.
+
 Idle, only the synchroniser's two flops and the clock gate's latch see the clock, so the figure
 is theirs. It is reported here and not in the macro's power-down current, which is VDD and IREF
 only. The clock net's own charge belongs to the radio's clock driver and is not in it.
