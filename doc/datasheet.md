@@ -286,7 +286,8 @@ run, `flow/run_flow.sh`), timed one corner at a time on the routed design with a
 The constraints (flow/nilda_seq.sdc) assume the integration below, which the radio must keep:
 wake is asynchronous and reaches only the synchroniser; rst_n is released while wake is low;
 pre_cycles and ready_cycles come from a register on clk (5 ns input delay) and change only while
-the sequencer is idle; and each output settles within 5 ns of the cycle's end into 0.1 pF.
+the sequencer is idle; and each output settles into 0.1 pF at least 5 ns before the next clock
+edge.
 
 Idle, only the synchroniser's two flops and the clock gate's latch see the clock, so the figure
 is theirs. It is reported here and not in the macro's power-down current, which is VDD and IREF
