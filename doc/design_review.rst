@@ -6,7 +6,9 @@ given with its failing case, its severity, the fix (or the reason there is none)
 run that covers it, with its result. "Sign-off run" is ``signoff run signoff/nilda.toml`` of
 2026-12-24 03:40 UTC on the extracted core (Magic, capacitance only, commit 5fd6786), in which
 every row was met. "Model bench" is ``signoff sim signoff/nilda.toml model`` of 04:20 UTC with
-the cubic fitted at 1 dB (the code of commit 67f2ad3). "Crossings" is ``make crossings`` of
+the cubic fitted at 1 dB (the code of commit 67f2ad3). The CI run of 04:29 UTC (``.ci/run`` on a
+clean clone of commit 5bf75fa) read the same figures, ended SIGNOFF PASS on both configurations
+and caught all four planted faults. "Crossings" is ``make crossings`` of
 01:14 UTC and "ron" is ``make ron`` of 01:15 UTC, both on the schematic. Severity is high where
 a locked row would fail, medium where a budget or a measurement would be wrong, and low where
 only margin is at stake.
@@ -106,9 +108,9 @@ The first round was held on the plan before any circuit existed.
        .sp and its cubic from one 80 ns stepped-amplitude run; faults aim at short benches.
      - Run minutes a bench and corner, deck and command benches, printed by ``make test``
        (meas/cpu_table.py).
-     - Wake 8.9 to 9.8 run-minutes a corner, model bench 2.3 to 2.5 (model bench), flow about
-       1 minute on two threads, every other bench under 0.7 a corner. The sign-off run took
-       12.3 min wall on 8 cores, 72 CPU-minutes.
+     - CI run: wake 11.3 to 12.4 run-minutes a corner, model bench 2.5 to 3.1, flow 1.3 on two
+       threads, every other bench under 0.9 a corner; 80 run-minutes, 13.4 min wall for the
+       macro's run on 8 cores, 898 s for the whole of ``.ci/run``. Pass.
    * - DR11
      - During PRE the bias nodes are charge-limited: 50 uA into 7.5 pF takes 90 to 130 ns.
      - high

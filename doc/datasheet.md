@@ -15,7 +15,7 @@ Every figure below names its run and its source. "Extraction" is the Magic-extra
 (capacitance only) with the coils' pi model and the 150 fF pad estimate in the top cell; "model"
 is the Verilog-A model of section 8; "schematic" is the hand-written netlist. The sign-off run is
 `signoff run signoff/nilda.toml` of 2026-12-24 03:40 UTC (commit 5fd6786), unless a table says
-otherwise.
+otherwise. The CI run of 04:29 UTC (commit 5bf75fa) read the same figures, the model's included.
 
 ## 2. Block diagram
 
