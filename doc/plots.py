@@ -98,13 +98,16 @@ def sparams_plot(folder, corner, source_name):
     finish(figure, axis, f"S-parameters, {source_name}, {corner}", "lower left", f"sparams_{corner}.png")
 
 
+# curves.json's two readings, each with its source's name and line style
+READINGS = (("transistors", "extraction", "-", "o"), ("model", "model", "--", "s"))
+
+
 def compression_plot(curves):
     corner = curves["corner"]
     figure, axis = new_axis()
-    for source, style in (("transistors", "o-"), ("model", "s--")):
-        reading = curves[source]
-        label = "extraction" if source == "transistors" else "model"
-        axis.plot(reading["compression_pin_dbm"], reading["compression_gain_db"], style,
+    for key, label, line, marker in READINGS:
+        reading = curves[key]
+        axis.plot(reading["compression_pin_dbm"], reading["compression_gain_db"], line + marker,
                   markersize=3, label=label)
     axis.set_xlabel("input power (dBm)")
     axis.set_ylabel("transducer gain (dB)")
@@ -115,12 +118,11 @@ def band_plot(curves):
     corner = curves["corner"]
     figure, axis = new_axis()
     right = axis.twinx()
-    for source, style in (("transistors", "-"), ("model", "--")):
-        reading = curves[source]
-        label = "extraction" if source == "transistors" else "model"
-        axis.plot(np.array(reading["frequency"]) / 1e9, reading["s21_db"], style, color="tab:blue",
+    for key, label, line, _ in READINGS:
+        reading = curves[key]
+        axis.plot(np.array(reading["frequency"]) / 1e9, reading["s21_db"], line, color="tab:blue",
                   label=f"S21, {label}")
-        right.plot(np.array(reading["noise_frequency"]) / 1e9, reading["nf_db"], style, color="tab:red",
+        right.plot(np.array(reading["noise_frequency"]) / 1e9, reading["nf_db"], line, color="tab:red",
                    label=f"NF, {label}")
     axis.axvspan(2.40, 2.48, color="grey", alpha=0.2)
     axis.set_xlabel("frequency (GHz)")

@@ -14,6 +14,7 @@ from meas.post import main_guard
 from meas.sequencer import check_record, pulses, ready_margin
 from meas.wake import measure_wake, read_wake_data
 from meas.wrdata import read_wrdata
+from model.bench import compile_model, prepare
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,14 +48,6 @@ def run_tool(arguments, timeout=300):
         raise MeasurementError(f"{arguments[0]} failed:\n{result.stdout}{result.stderr}")
 
 
-def compile_model(folder):
-    osdi = folder / "nilda.osdi"
-    run_tool(["openvaf", str(ROOT / "model/nilda.va"), "-o", str(osdi)])
-    if not osdi.exists():
-        raise MeasurementError("openvaf wrote no nilda.osdi")
-    return osdi
-
-
 def compile_sequencer(folder, pre_cycles, ready_cycles):
     vvp = folder / f"sequencer_{pre_cycles}_{ready_cycles}.vvp"
     run_tool(["iverilog", "-g2012", "-s", "nilda_seq_cosim",
@@ -85,13 +78,8 @@ def write_deck(deck, folder, vvp):
 
 
 def simulate(deck, folder, osdi, vvp):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MeasurementError("PDK_ROOT is not set")
-    folder.mkdir(parents=True, exist_ok=True)
+    prepare(folder)
     try:
-        shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-                    folder / ".spiceinit")
         shutil.copy(osdi, folder / osdi.name)
         shutil.copy(vvp, folder / vvp.name)
     except OSError as error:

@@ -106,9 +106,15 @@ def write_deck(deck, folder, header, netlist=None, model=None, changes=None, nam
 
 
 def prepare(folder):
+    """A run folder with the kit's .spiceinit, which loads the MOS models' OSDI."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MeasurementError("PDK_ROOT is not set")
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    try:
+        shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    except OSError as error:
+        raise MeasurementError(f"cannot prepare {folder}: {error}") from None
     return folder
 
 
@@ -148,6 +154,8 @@ def model_parameters(measured):
     The transient's small-signal gain differs slightly from S21, so a3 is
     scaled with it: the model then compresses at the transistors' level."""
     compression = measured["compression"]
+    if measured["rc"]["initial"] < 0:
+        raise MeasurementError(f"power-down current reads {measured['rc']['initial']:.3g} A, below zero")
     a1 = 10.0 ** (measured["s21_db"] / 20.0)
     return {
         "gain_db": measured["s21_db"],
@@ -155,21 +163,25 @@ def model_parameters(measured):
         "nf_db":   measured["nf_db"],
         "tau":     measured["rc"]["tau"],
         "idd_on":  measured["rc"]["final"],
-        "idd_pd":  max(measured["rc"]["initial"], 0.0),
+        "idd_pd":  measured["rc"]["initial"],
     }
 
 
 # -----------------------------------------------------------------------------
 # model
 # -----------------------------------------------------------------------------
-def compile_model(folder):
+def compile_model(folder, timeout=300):
+    osdi = folder / "nilda.osdi"
     try:
-        result = subprocess.run(["openvaf", str(ROOT / "model/nilda.va"), "-o", str(folder / "nilda.osdi")],
-                                capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["openvaf", str(ROOT / "model/nilda.va"), "-o", str(osdi)],
+                                capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise MeasurementError("openvaf is not installed") from None
-    if result.returncode != 0 or not (folder / "nilda.osdi").exists():
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"openvaf ran over {timeout} s") from None
+    if result.returncode != 0 or not osdi.exists():
         raise MeasurementError("openvaf failed:\n" + result.stdout + result.stderr)
+    return osdi
 
 
 def write_model_card(folder, parameters):

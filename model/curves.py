@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.model_fit import (amplitude_of, dbm, level_amplitudes, p1db_dbm, tone_amplitude)
+from meas.model_fit import (amplitude_of, dbm, level_amplitudes, p1db_dbm, tone_amplitude,
+                            two_tone_iip3)
 from meas.noise import noise_figure_db, read_spectra
 from meas.post import environment_number, main_guard, print_figure
 from meas.sp_post import WIDE
@@ -81,7 +82,7 @@ def band_noise(folder):
     return frequency, np.array([noise_figure_db(value) for value in inoise])
 
 
-def compression_curve(folder):
+def compression_sweep(folder):
     time, (source, output) = read_wrdata(folder / "compression.dat", 2, least_rows=1000)
     sources, outputs = level_amplitudes(time, source, output, bench.TONE, bench.LEVEL_TIME,
                                         len(COMPRESSION_DBM), bench.LEVEL_WINDOW)
@@ -98,22 +99,17 @@ def two_tone_curve(folder):
     for index in range(len(TWO_TONE_DBM)):
         end = (index + 1) * hold
         window = (time >= end - TWO_TONE_WINDOW - step / 2) & (time < end - step / 2)
-        low  = tone_amplitude(time[window], source[window], bench.LOW_TONE)
-        worst = np.inf
-        for tone, product in ((bench.LOW_TONE, 2 * bench.LOW_TONE - bench.HIGH_TONE),
-                              (bench.HIGH_TONE, 2 * bench.HIGH_TONE - bench.LOW_TONE)):
-            suppression = 20 * np.log10(tone_amplitude(time[window], output[window], tone)
-                                        / tone_amplitude(time[window], output[window], product))
-            worst = min(worst, suppression)
-        power = float(dbm(low / 2))
-        rows.append({"pin_dbm": power, "im3_dbc": float(-worst), "iip3_dbm": float(power + worst / 2)})
+        iip3 = two_tone_iip3(time[window], source[window], output[window],
+                             bench.LOW_TONE, bench.HIGH_TONE)
+        power = float(dbm(tone_amplitude(time[window], source[window], bench.LOW_TONE) / 2))
+        rows.append({"pin_dbm": power, "im3_dbc": 2 * (power - iip3), "iip3_dbm": iip3})
     return rows
 
 
 def readings(folder):
     frequency, gain = band_gain(folder)
     noise_frequency, noise = band_noise(folder)
-    levels, compression, p1db = compression_curve(folder)
+    levels, compression, p1db = compression_sweep(folder)
     return {"frequency": frequency.tolist(), "s21_db": gain.tolist(),
             "noise_frequency": noise_frequency.tolist(), "nf_db": noise.tolist(),
             "compression_pin_dbm": levels, "compression_gain_db": compression.tolist(),

@@ -105,3 +105,12 @@ def test_model_clamps_past_its_peak(model_folder):
     time, (source, output) = read_wrdata(model_folder / "compression.dat", 2, least_rows=1000)
     peak = 2.0 / 3.0 * 10.0 * np.sqrt(10.0 / (3 * 3000.0))
     assert np.max(np.abs(output)) == pytest.approx(peak, rel=0.01)
+
+
+def test_negative_power_down_current_must_fail():
+    measured = {"s21_db": 22.0, "nf_db": 1.5, "compression": {"a1": 12.6, "a3": 1000.0},
+                "rc": {"tau": 25e-9, "initial": -2e-4, "final": 8e-3}}
+    with pytest.raises(MeasurementError, match="below zero"):
+        bench.model_parameters(measured)
+    measured["rc"]["initial"] = 1e-8
+    assert bench.model_parameters(measured)["idd_pd"] == pytest.approx(1e-8)
