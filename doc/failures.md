@@ -142,7 +142,8 @@ Two faults were met in the d_cosim bench of the sequencer around the amplifier's
 The first model bench printed idd_pd 0 at every corner. It took the supply current at the last
 sample before EN's 50% crossing, where the enable buffers on VDD already draw a 0.2 mA spike
 (negative, and clipped to 0). The fit now averages the current up to 2 ns before the edge, and
-reads 9.6 nA at tt and 0.57 uA at ff_hot, in line with the supply bench's VDD share.
+reads 9.6 nA at tt and 0.57 uA at ff_hot, in line with the supply bench's VDD share. A reading below
+zero now fails the fit instead of being clipped.
 
 ## 18. Two layout builds at once
 
