@@ -14,57 +14,50 @@
 import datetime
 import json
 import os
+import re
 import subprocess
+import sys
 import tempfile
 
 import gdstk
 
-# ---- device sizes, as in netlist/ (w and l in um) ---------------------------
-MOS = {
-    # bias mirror, nilda_bias.sp
-    "MNr": ("nmos", 4, 1, 1),      "MNc": ("nmos", 4, 1, 1),
-    "MPd": ("pmos", 96, 1, 12),    "MPa": ("pmos", 192, 1, 24),
-    "MPb": ("pmos", 96, 1, 12),
-    "M2r": ("nmos", 4, 0.13, 1),   "M1r": ("nmos", 6, 0.13, 1),
-    "MF1": ("nmos", 160, 2, 16),   "MS1": ("nmos", 0.5, 3, 1),
-    "M3r": ("nmos", 2.4, 0.13, 2),
-    "MF3": ("nmos", 160, 2, 16),   "MS3": ("nmos", 0.5, 3, 1),
-    "Mpi": ("pmos", 2, 0.13, 1),   "Mni": ("nmos", 1, 0.13, 1),
-    "Ms1n": ("nmos", 10, 0.5, 2),  "Ms1p": ("pmos", 20, 0.5, 2),
-    "Ms3n": ("nmos", 10, 0.5, 2),  "Ms3p": ("pmos", 20, 0.5, 2),
-    "MFh": ("pmos", 8, 0.13, 2),   "Mpx1": ("nmos", 1, 0.13, 1),
-    "Mpx3": ("nmos", 1, 0.13, 1),  "Mub": ("pmos", 1, 0.13, 1),
-    # power-down network, nilda_pd.sp
-    "Mi1p": ("pmos", 2, 0.13, 1),  "Mi1n": ("nmos", 1, 0.13, 1),
-    "Mi2p": ("pmos", 4, 0.13, 1),  "Mi2n": ("nmos", 2, 0.13, 1),
-    "Mcn": ("nmos", 4, 0.5, 1),    "Mcp": ("pmos", 8, 0.5, 1),
-    "Mh": ("pmos", 20, 0.13, 4),
-    "Mdg1": ("nmos", 1, 0.13, 1),  "Mdg3": ("nmos", 1, 0.13, 1),
-    "Mdv1": ("nmos", 1, 0.13, 1),  "Mdv3": ("nmos", 1, 0.13, 1),
-    "Mdc": ("nmos", 1, 0.13, 1),   "Mdr": ("nmos", 1, 0.13, 1),
-    # stages, nilda_stage1.sp and nilda_stage2.sp
-    "M1": ("nmos", 300, 0.13, 50),
-    "M2": ("nmos", 200, 0.13, 50),
-    "M3": ("nmos", 105.6, 0.13, 88),
-}
-MIM = {  # w, l
-    "Cx1": (18, 18), "Cb1": (18, 18), "Cx3": (18, 18), "Cb3": (18, 18),
-    "Ccas": (40, 40), "Cin": (51.6, 51.6), "Cex": (8.8, 8.8),
-    "Cd": (20.5, 20.5), "Cc": (25.8, 25.8), "Co": (24.2, 24.2),
-}
-RES = {  # rppd w, l
-    "Rsr": (4, 2.3), "Rp1": (0.5, 5.7), "Rp3": (0.5, 5.7),
-    "Rb1": (0.5, 19), "Rb3": (0.5, 19), "Rd": (1, 1.6), "Ro": (1, 3.7),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "nilda_core.gds")
+DEVICES = os.path.join(ROOT, "build", "gds", "nilda_core_devices.gds")
+BLOCKS = ("nilda_bias", "nilda_stage1", "nilda_tank", "nilda_stage2", "nilda_pd")
+
+
+# ---- device sizes, read from netlist/ (w and l in um) ------------------------
+def read_sizes():
+    """Every device of the core's blocks by its instance name without the X:
+    MOS as (nmos or pmos, w, l, ng), MIM and rppd as (w, l)."""
+    mos, mim, res = {}, {}, {}
+    for block in BLOCKS:
+        for line in open(os.path.join(ROOT, "netlist", block + ".sp")):
+            words = line.split()
+            if not words or not words[0].startswith("X"):
+                continue
+            name = words[0][1:]
+            params = dict(w.split("=") for w in words if "=" in w)
+            model = next(w for w in words if "=" not in w and w in
+                         ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"))
+            size = [float(params[k].rstrip("u")) for k in ("w", "l")]
+            table = {"cap_cmim": mim, "rppd": res}.get(model, mos)
+            if name in mos or name in mim or name in res:
+                sys.exit(f"nilda_core.py: {name} twice in netlist/")
+            if table is mos:
+                table[name] = (model[-4:], size[0], size[1], int(params["ng"]))
+            else:
+                table[name] = tuple(size)
+    return mos, mim, res
+
+
+MOS, MIM, RES = read_sizes()
 # the PMOS copies are drawn as two-finger units, interleaved
 UNIT_NG = 2
 assert MOS["MPd"] == MOS["MPb"], "MPd and MPb are one size"
 assert MOS["MPa"][1:] == (2 * MOS["MPd"][1], MOS["MPd"][2], 2 * MOS["MPd"][3]), \
     "MPa is two MPd"
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "gds", "nilda_core.gds")
-DEVICES = os.path.join(ROOT, "build", "gds", "nilda_core_devices.gds")
 
 # ---- layers -----------------------------------------------------------------
 ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -153,7 +146,9 @@ def make_devices():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     with open(DEVICES + ".json", "w") as f:
         json.dump(spec, f)
-    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        sys.exit("nilda_core.py: PYTHON_EXE (KLayout's Python) is not set")
     # The kit's PCell library writes and deletes fixed file names in the
     # temporary folder as it loads, so two builds at once break each other
     # unless each has a folder of its own.
@@ -164,7 +159,7 @@ def make_devices():
     return {c.name: c for c in gdstk.read_gds(DEVICES).cells}
 
 
-CELLS = make_devices()
+CELLS = {}    # device cells by name, made by make_devices() when the script runs
 
 
 def boxes(cell, layer):
@@ -229,6 +224,22 @@ class Mos:
             rect(M1, a, self.y if y_to < self.y else self.y + self.h, b, y_to)
 
 
+# ---- ties -----------------------------------------------------------------
+def tile_taps(kind, x0, y0, x1, y1, pitch, via=False):
+    """1 um ties (ptap to the substrate, ntap to a well) every pitch along the
+    longer side of the box; with via, a Via1 array on each for a Metal2 rail
+    over them. Returns the far edge of the last tie."""
+    along_x = x1 - x0 >= y1 - y0
+    a, end = (x0, x1) if along_x else (y0, y1)
+    while a + 1.0 <= end:
+        x, y = (a, y0) if along_x else (x0, a)
+        top.add(gdstk.Reference(CELLS[kind], (x, y)))
+        if via:
+            via_array(M1, x + 0.08, y + 0.2, x + 0.92, y + 0.8)
+        a += pitch
+    return a - pitch + 1.0
+
+
 # ---- channels, stubs and spines --------------------------------------------
 PITCH = 0.8
 
@@ -260,12 +271,8 @@ class Channel:
 
     def finish(self, x0, x1, rail_x0, rail_x1):
         """Taps every 4 um from x0 to x1, the rail over them, the tracks."""
-        tap = CELLS["ptap" if self.rail == "VSS" else "ntap"]
-        x = x0
-        while x + 1.0 <= x1:
-            top.add(gdstk.Reference(tap, (x, self.tap_y - 0.5)))
-            via_array(M1, x + 0.08, self.tap_y - 0.3, x + 0.92, self.tap_y + 0.3)
-            x += 4.0
+        tile_taps("ptap" if self.rail == "VSS" else "ntap",
+                  x0, self.tap_y - 0.5, x1, self.tap_y + 0.5, 4.0, via=True)
         for net, y in self.y.items():
             lo, hi = self.span[net]
             if net == self.rail:
@@ -322,8 +329,20 @@ def row_res(name, x, y, a, b, ch):
 GAP = 2.6          # active edge to the next device's origin, stubs between
 
 
+def well_tie(m, net, ch):
+    """An ntap above a PMOS that stands among NMOS, its well joined to the
+    device's, dropped to the net's track at the device's middle."""
+    x, y = (m.x + m.x1) / 2 - 0.5, m.y + m.h + 0.9
+    tile_taps("ntap", x, y, x + 1.0, y + 1.0, 4.0)
+    rect(NWELL, m.x - 0.31, m.y + m.h, m.x1 + 0.31, y + 1.24)
+    pad(M1, M3, x + 0.5, y + 0.5)
+    ch.drop(net, x + 0.5, y + 0.5)
+    return y + 1.3
+
+
 def place_row(items, x, y, ch):
-    """items: (cell, g, s, d) for MOS or (name, a, b) for rppd."""
+    """items: (cell, g, s, d) for MOS, (cell, g, s, d, well) for a PMOS
+    with its own well tie, or (name, a, b) for rppd."""
     top_y = y
     for it in items:
         if it[0] in RES:
@@ -331,8 +350,10 @@ def place_row(items, x, y, ch):
             top_y = max(top_y, y + RES[it[0]][1] + 0.5)
             x = right + GAP - 0.6
         else:
-            m = row_mos(it[0], x, y, *it[1:], ch)
+            m = row_mos(it[0], x, y, *it[1:4], ch)
             top_y = max(top_y, y + m.h + 0.55)
+            if len(it) == 5:
+                top_y = max(top_y, well_tie(m, it[4], ch))
             x = m.x1 + GAP
     return x, top_y
 
@@ -340,6 +361,7 @@ def place_row(items, x, y, ch):
 # ---- floorplan ---------------------------------------------------------------
 X0 = 26.0                      # rows start east of the spine zone
 SPINE_X = 5.0                  # first spine
+RING = 3.0                     # VSS ring and its clearance
 
 
 def copies_order():
@@ -353,37 +375,63 @@ def copies_order():
 
 DRAIN_OF = {"MPd": "PB", "MPa": "X1", "MPb": "X3"}
 
-ROW1 = [("MNr", "IREFIN", "VSS", "IREFIN"), ("MNc", "IREFIN", "VSS", "PB"),
-        ("MS1", "IREFIN", "VSS", "VG1"), ("MF1", "FG1", "VG1", "VF"),
-        ("Mdv1", "ENB", "VSS", "VG1"), ("Mpx1", "ENB", "VSS", "X1"),
-        ("Mpx3", "ENB", "VSS", "X3"), ("Mdv3", "ENB", "VSS", "VG3"),
-        ("MF3", "FG3", "VG3", "VF"), ("MS3", "IREFIN", "VSS", "VG3")]
-ROW2 = ([("Mub", "ENH", "VDD", "PB"), ("MPdum", "VDD", "VDD", "VDD")]
-        + [("MPunit", "PB", "VDD", DRAIN_OF[c]) for c in copies_order()]
-        + [("MPdum", "VDD", "VDD", "VDD"),
-           ("MFh", "ENB", "VDD", "VF"), ("Mh", "ENB", "VDD", "VCAS"),
-           ("Ms1p", "PREB", "VG1", "P1"), ("Ms3p", "PREB", "VG3", "P3"),
-           ("Mpi", "PRE", "VDD", "PREB"), ("Mi1p", "EN", "VDD", "ENB"),
-           ("Mi2p", "ENB", "VDD", "ENH"), ("Mcp", "ENB", "IREFIN", "IREF")])
-ROW3 = [("Mni", "PRE", "VSS", "PREB"), ("Ms1n", "PRE", "VG1", "P1"),
-        ("Ms3n", "PRE", "VG3", "P3"), ("Mi1n", "EN", "VSS", "ENB"),
-        ("Mi2n", "ENB", "VSS", "ENH"), ("Mcn", "ENH", "IREFIN", "IREF"),
-        ("Mdc", "ENB", "VSS", "VCAS"), ("Mdr", "ENB", "VSS", "IREFIN"),
-        ("Rsr", "VSS", "Z1")]
-# under each stage, so that G1 and G3 stay short: bias feed, PRE feed and
-# power-down pull-down of the RF gate
-ROW_G1 = [("Mdg1", "ENB", "VSS", "G1"), ("Rp1", "P1", "G1"), ("Rb1", "VG1", "G1")]
-ROW_G3 = [("Mdg3", "ENB", "VSS", "G3"), ("Rp3", "P3", "G3"), ("Rb3", "VG3", "G3")]
-NETS1 = ["IREFIN", "PB", "VG1", "FG1", "VF", "ENB", "X1", "X3", "VG3", "FG3",
-         "VCAS"]
-NETS2 = ["PB", "X1", "X3", "ENH", "ENB", "VF", "VCAS", "PREB", "VG1", "P1",
-         "VG3", "P3", "PRE", "EN", "IREFIN", "IREF"]
-NETS3 = ["PRE", "PREB", "VG1", "P1", "VG3", "P3", "EN", "ENB", "ENH",
-         "IREFIN", "IREF", "VCAS", "Z1"]
-NETS0 = ["G1", "G3", "P1", "P3", "VG1", "VG3", "ENB", "VDD", "Z1", "X1",
-         "VCAS", "X3"]
-MIM_ROW = [("Cx1", "X1"), ("Cb1", "VG1"), ("Cx3", "X3"), ("Cb3", "VG3"),
-           ("Ccas", "VCAS")]
+# rows of small devices, west to east, each over its channel of tracks
+NMOS_BIAS_ROW = [("MNr", "IREFIN", "VSS", "IREFIN"), ("MNc", "IREFIN", "VSS", "PB"),
+                 ("MS1", "IREFIN", "VSS", "VG1"), ("MF1", "FG1", "VG1", "VF"),
+                 ("Mdv1", "ENB", "VSS", "VG1"), ("Mpx1", "ENB", "VSS", "X1"),
+                 ("Mpx3", "ENB", "VSS", "X3"), ("Mdv3", "ENB", "VSS", "VG3"),
+                 ("MF3", "FG3", "VG3", "VF"), ("MS3", "IREFIN", "VSS", "VG3")]
+PMOS_ROW = ([("Mub", "ENH", "VDD", "PB"), ("MPdum", "VDD", "VDD", "VDD")]
+            + [("MPunit", "PB", "VDD", DRAIN_OF[c]) for c in copies_order()]
+            + [("MPdum", "VDD", "VDD", "VDD"),
+               ("MFh", "ENB", "VDD", "VF"), ("Mh", "ENB", "VDD", "VCAS"),
+               ("Mpi", "PRE", "VDD", "PREB"), ("Mi1p", "EN", "VDD", "ENB"),
+               ("Mi2p", "ENB", "VDD", "ENH"), ("Mcp", "ENB", "IREFIN", "IREF")])
+SWITCH_ROW = [("Mni", "PRE", "VSS", "PREB"), ("Mi1n", "EN", "VSS", "ENB"),
+              ("Mi2n", "ENB", "VSS", "ENH"), ("Mcn", "ENH", "IREFIN", "IREF"),
+              ("Mdc", "ENB", "VSS", "VCAS"), ("Mdr", "ENB", "VSS", "IREFIN")]
+# under each stage, so that G1 and G3 stay short: the power-down pull-down,
+# the precharge switch beside the gate with Rp behind it, and Rb
+GATE1_ROW = [("Mdg1", "ENB", "VSS", "G1"), ("Ms1n", "PRE", "G1", "P1"),
+             ("Ms1p", "PREB", "G1", "P1", "VDD"), ("Rp1", "P1", "VG1"),
+             ("Rb1", "VG1", "G1")]
+GATE3_ROW = [("Mdg3", "ENB", "VSS", "G3"), ("Ms3n", "PRE", "G3", "P3"),
+             ("Ms3p", "PREB", "G3", "P3", "VDD"), ("Rp3", "P3", "VG3"),
+             ("Rb3", "VG3", "G3")]
+NMOS_BIAS_TRACKS = ["IREFIN", "PB", "VG1", "FG1", "VF", "ENB", "X1", "X3", "VG3",
+                    "FG3"]
+PMOS_TRACKS = ["PB", "X1", "X3", "ENH", "ENB", "VF", "VCAS", "PREB", "PRE", "EN",
+               "IREFIN", "IREF"]
+SWITCH_TRACKS = ["PRE", "PREB", "EN", "ENB", "ENH", "IREFIN", "IREF", "VCAS"]
+RF_TRACKS = ["G1", "G3", "P1", "P3", "VG1", "VG3", "PRE", "PREB", "ENB", "VDD",
+             "X1", "VCAS", "X3"]
+BIAS_MIMS = [("Cx1", "X1"), ("Cb1", "VG1"), ("Cx3", "X3"), ("Cb3", "VG3")]
+
+# kit figures for the gate-resistance table (typical ITF, sg13g2_typ.itf)
+POLY_OHM_SQ = 7.0              # GatPoly, silicided
+CONT_OHM = 15.0                # one Cont on GatPoly
+METAL_OHM_SQ = {M1: 0.110, M2: 0.088, M3: 0.088, M4: 0.088, M5: 0.088,
+                TM1: 0.018, TM2: 0.011}
+GATE_OHM_MAX = 2.0             # drawn gate resistance of M1 and M3
+GATE_TABLE = []
+
+
+def gate_resistance(name, ends, bar_ohm, bar_fed):
+    """Drawn gate resistance of a multi-finger MOS: each finger's poly
+    (distributed: R/3 fed from one end, R/12 from both) and its one contact
+    an end, all fingers in parallel, plus its metal bar: R/3 fed from one end,
+    R/12 from both, none where a strap over its whole length feeds it."""
+    _, w, l, ng = MOS[name]
+    finger = POLY_OHM_SQ * (w / ng) / l
+    per_finger = (finger / 3 + CONT_OHM) if ends == 1 else (finger / 12 + CONT_OHM / 2)
+    bar = {"one end": bar_ohm / 3, "both ends": bar_ohm / 12, "whole length": 0.0}[bar_fed]
+    total = per_finger / ng + bar
+    GATE_TABLE.append((name, ends, per_finger / ng, bar, bar_fed, total))
+    assert total <= GATE_OHM_MAX, f"{name}: drawn gate resistance {total:.2f} ohm"
+
+
+def parallel_sheet(*layers):
+    return 1.0 / sum(1.0 / METAL_OHM_SQ[k] for k in layers)
 
 
 def mim(name, x, y):
@@ -406,12 +454,9 @@ def plate_riser(box, x, y_to):
 
 def tap_bar(x0, x1, yc):
     """A row of substrate ties under a Metal1 bar centred on yc."""
-    x = x0
-    while x + 1.0 <= x1:
-        top.add(gdstk.Reference(CELLS["ptap"], (x, yc - 0.5)))
-        x += 2.5
-    rect(M1, x0, yc - 0.5, x - 1.5, yc + 0.5)
-    return x - 1.5
+    end = tile_taps("ptap", x0, yc - 0.5, x1, yc + 0.5, 2.5)
+    rect(M1, x0, yc - 0.5, end, yc + 0.5)
+    return end
 
 
 def replica(stage, rep, x, y):
@@ -431,237 +476,293 @@ def replica(stage, rep, x, y):
     return dums, r
 
 
-def stage1(xa, ym1, ch0):
-    """M1 under M2 with their drain-source bar between, replicas east."""
-    m1 = Mos("M1", xa, ym1)
-    yx = ym1 + m1.h                    # X1 bar just above M1
-    ym2 = yx + 1.0
-    m2 = Mos("M2", xa, ym2)
-    ytop = ym2 + m2.h + 4.0
+def stage1(x_west, y_m1, rf):
+    """M1 under M2, both gate bars of M1 strapped, X1 on Metal3 between
+    them, the VCAS bypass Cvb on M2's gate strap, replicas and Rsr east."""
+    m1 = Mos("M1", x_west, y_m1)
+    x_east, x_mid = m1.x1, (x_west + m1.x1) / 2
     ns = len(m1.strips)
     even, odd = list(range(0, ns, 2)), list(range(1, ns, 2))
-    # X1 of stage 1: M1 drains up, M2 sources down, one bar between
-    m1.extend(odd, yx + 0.5)
-    m2.extend(even, yx + 0.2)
-    rect(M1, m2.strips[0][0], yx + 0.2, m2.strips[even[-1]][1], yx + 0.5)
-    # G1: gate bar below M1, out to the west
-    g1y = m1.gate_bar("bot", x_from=xa - 4.0)
-    stack(M1, TM1, xa - 4.0, g1y - 0.85, xa - 2.0, g1y + 0.85)
-    ch0.drop("G1", xa - 3.0, g1y)
-    # VCAS: gate bar above M2, out to the west
-    vcy = m2.gate_bar("top", x_from=xa - 1.0)
-    pad(M1, M3, xa - 0.8, vcy)
-    ch0.drop("VCAS", xa - 0.8, vcy)
-    # S1 on Metal2 over M1, D1 on Metal2 over M2, each on the half of the
-    # fingers away from the X1 bar, which keeps them off X1
-    ys, yd = ym1 + m1.h / 2, ym2 + m2.h / 2
-    m1.drain_bar(even, ym1 + 0.15, ys)
-    m2.drain_bar(odd, yd, ym2 + m2.h - 0.15)
-    xm = (xa + m1.x1) / 2
-    stack(M2, TM2, xa + 1.0, ym1 + 0.15, xm - 2.0, ys)
-    stack(M2, M3, xm + 1.0, yd, m2.x1 - 0.8, ym2 + m2.h - 0.15)
-    stack(M3, TM2, xm + 1.0, yd, m2.x1 - 0.8, ytop)
-    # replicas: M1r under M2r, Y1 bar between, a dummy each side
-    xr = m1.x1 + 0.6
-    d1, r1 = replica("M1", "M1r", xr, ym1)
-    d2, r2 = replica("M2", "M2r", xr, ym2)
-    r1.extend([1], yx + 0.5)
-    r2.extend([0], yx + 0.2)
-    rect(M1, r2.strips[0][0], yx + 0.2, r1.strips[1][1], yx + 0.5)
+    y_half1 = y_m1 + m1.h / 2
+    # -- G1: gates contacted at both ends. The low bar sits on a Metal1 to
+    # TopMetal1 strap fed from Cin over its whole length; the high bar's
+    # Metal1-Metal2 strap joins it at both ends of the device.
+    strap_w, strap_e = x_west - 1.5, x_east + 1.5
+    y_low = m1.gate_bar("bot", x_from=strap_w, x_to=strap_e)
+    y_high = m1.gate_bar("top", x_from=strap_w, x_to=strap_e)
+    y_strap = y_m1 - 3.4                       # foot of the low strap
+    y_g1_top = y_m1 - 1.55                     # TopMetal1 stays 1.64 from S1's
+    rect(M1, strap_w, y_strap, strap_e, y_low + 0.13)
+    stack(M1, M5, strap_w, y_strap, strap_e, y_m1 - 0.55)
+    stack(M5, TM1, strap_w, y_strap, strap_e, y_g1_top)
+    y_high_top = y_high + 0.9
+    for k in (M1, M2):
+        rect(k, strap_w, y_high - 0.13, strap_e, y_high_top)
+    via_array(M1, strap_w, y_high + 0.2, strap_e, y_high_top)
+    for a, b in ((strap_w, x_west - 0.4), (x_east + 0.4, strap_e)):
+        for k in (M1, M2):
+            rect(k, a, y_strap, b, y_high_top)
+        via_array(M1, a, y_m1 - 0.25, b, y_high - 0.45)   # clear of the bars' vias
+    bar = (strap_e - strap_w) / (y_high_top - y_high + 0.13) * parallel_sheet(M1, M2)
+    gate_resistance("M1", 2, bar, "both ends")
+    # -- S1: sources on Metal2 over the lower half, stacked to TopMetal2
+    m1.drain_bar(even, y_m1 + 0.15, y_half1 - 0.15)
+    stack(M2, TM2, x_west + 0.2, y_m1 + 0.15, x_east - 0.2, y_half1 - 0.15)
+    # -- M2 above, its sources (X1) over its lower part, drains (D1) over
+    # the upper part, tall enough for TopVia2
+    m2 = Mos("M2", x_west, y_high_top + 0.6)
+    y_m2 = m2.y
+    y_split2 = y_m2 + 1.45
+    m2.drain_bar(even, y_m2 + 0.15, y_split2 - 0.15)
+    m2.drain_bar(odd, y_split2 + 0.15, y_m2 + m2.h - 0.15)
+    # -- X1: drains of M1 on Metal2 over its upper half, one Metal3 plate up
+    # to M2's sources
+    m1.drain_bar(odd, y_half1 + 0.15, y_m1 + m1.h - 0.15)
+    rect(M3, x_west + 0.2, y_half1 + 0.15, x_east - 0.2, y_split2 - 0.15)
+    via_array(M2, x_west + 0.5, y_half1 + 0.15, x_east - 0.5, y_m1 + m1.h - 0.15)
+    via_array(M2, x_west + 0.5, y_m2 + 0.15, x_east - 0.5, y_split2 - 0.15)
+    # -- D1 plate to TopMetal1 over M2; TopMetal2 on the east half to the
+    # north edge; the TopMetal1 bar east to the tank
+    d1_bar = (y_split2 + 0.15, y_m2 + m2.h - 0.15)
+    stack(M2, TM1, x_west + 0.2, d1_bar[0], x_east - 0.2, d1_bar[1])
+    d1_port = (x_mid + 1.25, x_east - 0.5)
+    stack(TM1, TM2, d1_port[0], d1_bar[0], d1_port[1], d1_bar[1])
+    # -- VCAS: M2's gate bar on a Metal1 to Metal5 strap, Cvb's bottom plate
+    # on it; a stub west drops to the track for the header and pull-down
+    y_cas = m2.gate_bar("top", x_from=x_west - 2.75, x_to=x_east + 0.4)
+    y_cas_top = y_cas + 1.4
+    # Metal3 to Metal5 kept 0.6 um from D1's plate (wide-metal spacing)
+    y_cas_m3 = y_cas + 0.35
+    for k in (M1, M2):
+        rect(k, x_west - 2.75, y_cas - 0.13, x_east + 0.4, y_cas_top)
+    stack(M3, M5, x_west - 2.75, y_cas_m3, x_east + 0.4, y_cas_top)
+    via_array(M1, x_west - 2.75, y_cas + 0.2, x_east + 0.4, y_cas_top)
+    via_array(M2, x_west - 2.75, y_cas_m3, x_east + 0.4, y_cas_top)
+    cvb = mim("Cvb", x_west, y_cas_top + 0.2)
+    rf.drop("VCAS", x_west - 2.5, y_cas_top - 0.3)
+    # -- G1 to its track, west of the VCAS stub
+    stack(M3, TM1, x_west - 4.6, y_strap, x_west - 3.4, y_g1_top)
+    rf.drop("G1", x_west - 4.0, y_strap + 0.9)
+    # -- replicas: M1r under M2r, a dummy each side, clear of the G1 strap
+    x_rep = strap_e + 1.1
+    d1, r1 = replica("M1", "M1r", x_rep, y_m1)
+    d2, r2 = replica("M2", "M2r", x_rep, y_m2)
+    y_join = y_m1 + m1.h + 0.8                 # Y1: M1r drain to M2r source
+    r1.extend([1], y_join + 0.3)
+    r2.extend([0], y_join)
+    rect(M1, r2.strips[0][0], y_join, r1.strips[1][1], y_join + 0.3)
     # M1r gate (VG1) out east under the dummy
-    gx = d1[1][0].x1 + 1.0
-    gy = r1.gate_bar("bot", x_to=gx + 0.155)
-    pad(M1, M3, gx, gy)
-    ch0.drop("VG1", gx, gy)
-    # M1r source Z1 and M2r drain X1 drop straight down
-    zc = r1.xc(0)
-    r1.drain_bar([0], ym1 + 1.0, ym1 + 2.0)
-    pad(M2, M3, zc, ym1 + 1.5, 0.155, 0.3)
-    ch0.drop("Z1", zc, ym1 + 1.5)
-    xc1 = r2.xc(1)
-    r2.drain_bar([1], ym2 + 0.6, ym2 + 1.4)
-    pad(M2, M3, xc1, ym2 + 1.0, 0.155, 0.3)
-    ch0.drop("X1", xc1, ym2 + 1.0)
-    # M2r gate joins M2's gate on Metal2 over the dummy
-    ry = r2.gate_bar("top")
-    pad(M1, M2, r2.xc(0) + 0.255, ry, 0.3, 0.13)
-    pad(M1, M2, m2.x1 - 0.4, vcy, 0.3, 0.13)
-    rect(M2, m2.x1 - 0.7, ry - 0.13, r2.xc(0) + 0.555, ry + 0.13)
+    x_vg1 = d1[1][0].x1 + 1.0
+    y_vg1 = r1.gate_bar("bot", x_to=x_vg1 + 0.155)
+    pad(M1, M3, x_vg1, y_vg1)
+    rf.drop("VG1", x_vg1, y_vg1)
+    # Rsr beside M1r: Z1 on a short Metal2 strap over the dummy, its other
+    # end on the tie bar below
+    x_rs = x_vg1 + 1.2
+    w_rs, l_rs = RES["Rsr"]
+    y_rs = y_m1 + 0.8
+    top.add(gdstk.Reference(CELLS["Rsr"], (x_rs, y_rs)))
+    y_z1 = y_rs + l_rs + 0.13                   # Rsr's upper contact row
+    r1.drain_bar([0], y_z1 - 0.25, y_z1 + 0.55, x_to=x_rs + w_rs)
+    via_array(M1, x_rs + 0.1, y_z1, x_rs + w_rs - 0.1, y_z1 + 0.3)
+    # M2r drain (X1 of the bias) drops straight down
+    x_x1 = r2.xc(1)
+    r2.drain_bar([1], y_m2 + 0.6, y_m2 + 1.4)
+    pad(M2, M3, x_x1, y_m2 + 1.0, 0.155, 0.3)
+    rf.drop("X1", x_x1, y_m2 + 1.0)
+    # M2r gate joins M2's gate strap on Metal2 over the dummy
+    y_rg = r2.gate_bar("top")
+    pad(M1, M2, r2.xc(0) + 0.255, y_rg, 0.3, 0.13)
+    rect(M2, x_east - 0.7, y_rg - 0.13, r2.xc(0) + 0.555, y_rg + 0.13)
     # dummies of M1r: shorted in the gap, dropped to VSS
     for m, cy in d1:
         x = m.xc(1) if m.x > r1.x else m.xc(0)
         pad(M1, M3, x, cy)
-        ch0.drop("VSS", x, cy)
-    # substrate ties below M1 and above M2, joined east of the replicas;
-    # M2r's dummies reach the upper ones
-    xv = gx + 2.0
-    yt = vcy + 1.3
+        rf.drop("VSS", x, cy)
+    # substrate ties below M1 and above the replicas, joined east of Rsr
+    x_vss = x_rs + w_rs + 1.5
+    y_tie_low = y_strap - 0.9
+    y_tie_high = y_cas + 1.3
     for m, cy in d2:
-        rect(M1, m.strips[0][0], cy, m.strips[-1][1], yt)
-    tap_bar(xa - 1.0, xv + 1.0, yt)
-    yb = g1y - 1.3
-    tap_bar(xa - 1.0, xv + 1.0, yb)
-    for y in (yb, yt):
-        rect(M1, xa - 1.0, y - 0.5, xv + 0.4, y + 0.5)
-    rect(M1, xv - 0.4, yb, xv + 0.4, yt)
-    pad(M1, M3, xv, yb)
-    ch0.drop("VSS", xv, yb)
-    return dict(g1y=g1y, s1=(xa + 1.0, xm - 2.0), d1=(xm + 1.0, m2.x1 - 0.8),
-                ym2=ym2, ytop=ytop, xe=xv + 1.0)
+        rect(M1, m.strips[0][0], cy, m.strips[-1][1], y_tie_high)
+    tap_bar(x_west - 1.0, x_vss + 1.0, y_tie_low)
+    tap_bar(x_rep - 0.4, x_vss + 1.0, y_tie_high)
+    rect(M1, x_west - 1.0, y_tie_low - 0.5, x_vss + 0.4, y_tie_low + 0.5)
+    rect(M1, x_rep - 0.4, y_tie_high - 0.5, x_vss + 0.4, y_tie_high + 0.5)
+    rect(M1, x_rs + 0.02, y_tie_low, x_rs + w_rs - 0.02, y_rs - 0.13)
+    rect(M1, x_vss - 0.4, y_tie_low, x_vss + 0.4, y_tie_high)
+    pad(M1, M3, x_vss, y_tie_low)
+    rf.drop("VSS", x_vss, y_tie_low)
+    return dict(y_strap=y_strap, y_g1_top=y_g1_top, s1=(x_west + 0.5, x_mid - 1.25),
+                x_d1=x_east - 1.0,
+                d1=d1_port, d1_bar=d1_bar, y_m2=y_m2, cvb=cvb, x_east=x_vss + 1.0)
 
 
-def stage2(xa, ym3, ch0):
-    """M3 with its replica east; sources up to a tied VSS bar."""
-    m3 = Mos("M3", xa, ym3)
+def stage2(x_west, y_m3, rf):
+    """M3 with its replica east; its gate bar on a Metal1 to Metal5 strap fed
+    from Cc; sources up to a tied VSS bar and a strap to the north bus."""
+    m3 = Mos("M3", x_west, y_m3)
+    x_east = m3.x1
+    x_mid = (x_west + x_east) / 2
     ns = len(m3.strips)
     even, odd = list(range(0, ns, 2)), list(range(1, ns, 2))
-    yt = ym3 + m3.h + 1.1
-    m3.extend(even, yt)
-    g3y = m3.gate_bar("bot", x_from=xa - 3.0)
-    stack(M1, M5, xa - 3.5, g3y - 0.6, xa - 1.5, g3y + 0.6)
-    ch0.drop("G3", xa - 2.5, g3y)
-    m3.drain_bar(odd, ym3 + 0.15, ym3 + m3.h - 0.15)
-    xm = (xa + m3.x1) / 2
-    stack(M2, M3, xm + 1.0, ym3 + 0.15, m3.x1 - 0.8, ym3 + m3.h - 0.15)
-    stack(M3, TM2, xm + 1.0, ym3 + 0.15, m3.x1 - 0.8, ym3 + 6.0)
-    xr = m3.x1 + 0.6
-    dums, r = replica("M3", "M3r", xr, ym3)
+    y_tie = y_m3 + m3.h + 1.1
+    m3.extend(even, y_tie)
+    y_gate = m3.gate_bar("bot", x_from=x_west - 3.5, x_to=x_east + 0.4)
+    y_strap = y_m3 - 2.0
+    rect(M1, x_west - 3.5, y_strap, x_east + 0.4, y_gate + 0.13)
+    stack(M1, M5, x_west - 3.5, y_strap, x_east + 0.4, y_m3 - 0.55)
+    rf.drop("G3", x_west - 2.5, y_strap + 0.7)
+    gate_resistance("M3", 1, 0.0, "whole length")
+    # D3 on Metal2 over the device, stacked to TopMetal2 on the east half
+    m3.drain_bar(odd, y_m3 + 0.15, y_m3 + m3.h - 0.15)
+    stack(M2, M3, x_mid + 1.0, y_m3 + 0.15, x_east - 0.8, y_m3 + m3.h - 0.15)
+    stack(M3, TM2, x_mid + 1.0, y_m3 + 0.15, x_east - 0.8, y_m3 + 6.0)
+    x_rep = x_east + 0.6
+    dums, r = replica("M3", "M3r", x_rep, y_m3)
     for m, cy in dums:
-        rect(M1, m.strips[0][0], cy, m.strips[-1][1], yt)
-    r.extend([0, 2], yt)
-    gx = dums[1][0].x1 + 1.0
-    gy = r.gate_bar("bot", x_to=gx + 0.155)
-    pad(M1, M3, gx, gy)
-    ch0.drop("VG3", gx, gy)
-    xc = r.xc(1)
-    r.drain_bar([1], ym3 + 0.2, ym3 + 1.0)
-    pad(M2, M3, xc, ym3 + 0.6)
-    ch0.drop("X3", xc, ym3 + 0.6)
-    xe = tap_bar(xa - 1.0, gx + 1.0, yt)
-    # VSS strap on Metal3 from the tie bar down to C0, over the west half
-    stack(M1, M2, xa + 1.0, yt - 0.4, xm - 2.0, yt + 0.4)
-    via_array(M2, xa + 1.0, yt - 0.4, xm - 2.0, yt + 0.4)
-    rect(M3, xa + 1.0, ch0.y["VSS"] - 0.3, xm - 2.0, yt + 0.4)
-    via_array(M2, xa + 1.0, ch0.y["VSS"] - 0.3, xm - 2.0, ch0.y["VSS"] + 0.3)
-    ch0.span["VSS"][1] = max(ch0.span["VSS"][1], xm)
-    return dict(g3y=g3y, d3=(xm + 1.0, m3.x1 - 0.8), ytop=ym3 + 6.0, xe=xe,
-                vss=(xa + 1.0, yt, xm - 2.0))
+        rect(M1, m.strips[0][0], cy, m.strips[-1][1], y_tie)
+    r.extend([0, 2], y_tie)
+    x_vg3 = dums[1][0].x1 + 1.0
+    y_vg3 = r.gate_bar("bot", x_to=x_vg3 + 0.155)
+    pad(M1, M3, x_vg3, y_vg3)
+    rf.drop("VG3", x_vg3, y_vg3)
+    x_x3 = r.xc(1)
+    r.drain_bar([1], y_m3 + 0.2, y_m3 + 1.0)
+    pad(M2, M3, x_x3, y_m3 + 0.6)
+    rf.drop("X3", x_x3, y_m3 + 0.6)
+    x_end = tap_bar(x_west - 1.0, x_vg3 + 1.0, y_tie)
+    # the tie bar on Metal1 and Metal2 over the whole width, so the east
+    # half's sources reach the strap on the west half
+    rect(M1, x_west - 1.0, y_tie - 0.5, x_end, y_tie + 2.0)
+    rect(M2, x_west - 1.0, y_tie - 0.4, x_end, y_tie + 2.0)
+    via_array(M1, x_west - 1.0, y_tie - 0.4, x_end, y_tie + 2.0)
+    return dict(y_gate_strap=(y_strap, y_m3 - 0.55), d3=(x_mid + 1.0, x_east - 0.8),
+                vss=(x_west + 1.0, y_tie - 0.4, x_mid - 2.0), x_east=x_end)
 
 
 def build():
-    RING = 3.0
-    # -- row 1: bias NMOS; row 2: PMOS copies and switches; row 3: NMOS
-    ch1 = Channel("C1", RING + 1.0, NETS1, "VSS")
-    x1, y = place_row(ROW1, X0, ch1.top + 0.8, ch1)
-    ch2 = Channel("C2", y, NETS2, "VDD")
-    x2, y = place_row(ROW2, X0, ch2.top + 0.8, ch2)
-    rect(NWELL, X0 - 2.0, ch2.tap_y - 1.0, x2, y)
-    ch3 = Channel("C3", y + 0.5, NETS3, "VSS")
-    x3, y = place_row(ROW3, X0, ch3.top + 0.8, ch3)
-    ch0 = Channel("C0", y, NETS0, "VSS")
-    # -- gate feeds of both stages, then the RF band
-    place_row(ROW_G1, 78.0, ch0.top + 0.8, ch0)
-    yB = ch0.top + 1.0
-    cin = mim("Cin", 6.0, yB + 2.0)
-    ym3 = cin[3] - 10.0                # stage 2, and the top of stage 1
-    f1, f2 = (MOS[m][1] / MOS[m][3] for m in ("M1", "M2"))
-    ym1 = ym3 + 3.0 - f1 - f2
-    s1 = stage1(75.0, ym1, ch0)
-    # Cin: bottom plate RFIN to the west edge, top plate G1 to M1's gate
+    # -- bias rows: NMOS, then PMOS copies and switches, then NMOS switches
+    bias = Channel("bias", RING + 1.0, NMOS_BIAS_TRACKS, "VSS")
+    x_bias, y = place_row(NMOS_BIAS_ROW, X0, bias.top + 0.8, bias)
+    pmos = Channel("pmos", y, PMOS_TRACKS, "VDD")
+    x_pmos, y = place_row(PMOS_ROW, X0, pmos.top + 0.8, pmos)
+    rect(NWELL, X0 - 2.0, pmos.tap_y - 1.0, x_pmos, y)
+    switch = Channel("switch", y + 0.5, SWITCH_TRACKS, "VSS")
+    x_switch, y = place_row(SWITCH_ROW, X0, switch.top + 0.8, switch)
+    rf = Channel("rf", y, RF_TRACKS, "VSS")
+    # -- gate feeds of stage 1, then the RF band above them
+    x_m1 = 78.0
+    _, y_rows = place_row(GATE1_ROW, x_m1 + 2.0, rf.top + 0.8, rf)
+    y_band = rf.top + 1.0
+    cin = mim("Cin", 6.0, y_band + 2.0)
+    y_m1 = y_band + 39.0
+    s1 = stage1(x_m1, y_m1, rf)
+    assert s1["y_strap"] - 1.5 > y_rows + 2.0, "stage 1 clears the gate row"
+    # Cin: bottom plate RFIN to the west edge, top plate G1 on TopMetal1 to
+    # M1's gate strap, tall where it is free
     rect(M5, 0.5, cin[1] + 10.0, cin[0], cin[1] + 20.0)
-    rect(TM1, cin[2] - 1.0, s1["g1y"] - 0.85, 73.0, s1["g1y"] + 0.85)
+    rect(TM1, cin[2] - 1.0, y_m1 - 8.0, x_m1 - 3.0, s1["y_g1_top"])
+    rect(TM1, cin[2] - 1.0, s1["y_strap"], x_m1, s1["y_g1_top"])
     # Cex beside M1: top plate G1, bottom plate S1
-    cex = mim("Cex", 61.0, ym1 + 1.2)
-    rect(TM1, cex[0] - 0.01, s1["g1y"], cex[2] + 0.01, cex[1] + 1.0)
-    rect(M5, cex[2], ym1 + 0.8, 77.0, ym1 + 2.6)
-    # D1 on TopMetal1 east to Cd and Cc; Rd beside Cd
-    yd = s1["ytop"]
-    cd = mim("Cd", s1["xe"] + 4.0, yd - 0.5 - MIM["Cd"][1])
-    cc = mim("Cc", cd[2] + 9.0, yd - 0.5 - MIM["Cc"][1])
-    place_row(ROW_G3, cc[0] - 20.0, ch0.top + 0.8, ch0)
-    rect(TM1, s1["d1"][0], yd - 5.0, cc[0] + 3.0, yd)
-    xrd = cd[2] + 3.0
-    top.add(gdstk.Reference(CELLS["Rd"], (xrd, yd - 12.0)))
-    wd, ld = RES["Rd"]
-    stack(M1, TM1, xrd - 0.4, yd - 12.0 + ld + 0.13, xrd + wd + 0.4, yd - 4.0)
-    stack(M1, M5, xrd - 0.2, yd - 12.0 - 1.5, xrd + wd + 0.2, yd - 12.0 - 0.13)
-    rect(M5, cd[2], yd - 14.0, xrd + wd + 0.2, yd - 12.0 - 0.13)
-    # Cd's bottom plate to VDD
-    stack(M3, M5, cd[0] + 2.0, cd[1] - 0.6, cd[0] + 4.0, cd[1] + 1.0)
-    ch0.drop("VDD", cd[0] + 3.0, cd[1])
-    # stage 2: G3 from Cc's bottom plate
-    xm3 = cc[2] + 6.0
-    s2 = stage2(xm3, ym3, ch0)
-    rect(M5, cc[2], s2["g3y"] - 0.6, xm3 - 1.5, s2["g3y"] + 0.6)
+    cex = mim("Cex", x_m1 - 14.0, y_m1 + 1.2)
+    rect(TM1, cex[0] - 0.01, s1["y_strap"], cex[2] + 0.01, cex[1] + 1.0)
+    rect(M5, cex[2], y_m1 + 0.8, x_m1 + 2.0, y_m1 + 2.6)
+    # -- the tank: Cd and Cc hang from the D1 bar, Rd beside Cd
+    d1_low, d1_high = s1["d1_bar"]
+    cd = mim("Cd", s1["x_east"] + 4.0, d1_high - 0.5 - MIM["Cd"][1])
+    cc = mim("Cc", cd[2] + 9.0, d1_high - 0.5 - MIM["Cc"][1])
+    rect(TM1, s1["x_d1"], d1_low, cc[0] + 3.0, d1_high)
+    x_rd = cd[2] + 3.0
+    w_rd, l_rd = RES["Rd"]
+    y_rd = d1_high - 12.0
+    top.add(gdstk.Reference(CELLS["Rd"], (x_rd, y_rd)))
+    stack(M1, TM1, x_rd - 0.4, y_rd + l_rd + 0.13, x_rd + w_rd + 0.4, d1_high - 0.5)
+    stack(M1, M5, x_rd - 0.2, y_rd - 1.5, x_rd + w_rd + 0.2, y_rd - 0.13)
+    rect(M5, cd[2], y_rd - 2.0, x_rd + w_rd + 0.2, y_rd - 0.13)
+    # Cd's bottom plate is VDD: a Metal5 tab below it, up to TopMetal2 there
+    # and on to the VDD pin on the north edge; a stub to the VDD track
+    y_tab = cd[1] - 4.5
+    rect(M5, cd[0], y_tab, cd[2], cd[1])
+    stack(M5, TM2, cd[0] + 0.5, y_tab, cd[2] - 0.5, cd[1] - 2.0)
+    stack(M3, M5, cd[0] + 2.0, y_tab, cd[0] + 4.0, y_tab + 1.5)
+    rf.drop("VDD", cd[0] + 3.0, y_tab + 0.75)
+    vdd_port = (cd[0] + 3.0, cd[2] - 3.0)
+    place_row(GATE3_ROW, cc[0] - 22.0, rf.top + 0.8, rf)
+    # -- stage 2: G3 from Cc's bottom plate along M3's gate strap
+    x_m3 = cc[2] + 6.0
+    y_m3 = y_m1 + 7.0
+    s2 = stage2(x_m3, y_m3, rf)
+    rect(M5, cc[2], s2["y_gate_strap"][0], x_m3, s2["y_gate_strap"][1])
     # D3 on TopMetal1 east to Co; Co's bottom plate is RFOUT
-    co = mim("Co", s2["xe"] + 6.0, ym3 + 4.2 - MIM["Co"][1])
-    rect(TM1, s2["d3"][0], ym3 + 0.2, co[0] + 2.0, ym3 + 5.0)
+    co = mim("Co", s2["x_east"] + 6.0, y_m3 + 4.2 - MIM["Co"][1])
+    rect(TM1, s2["d3"][0], y_m3 + 0.2, co[0] + 2.0, y_m3 + 5.0)
     W = co[2] + 10.0
     rect(M5, co[2], co[1] + 8.0, W - 0.5, co[1] + 16.0)
-    xro = co[2] + 4.0
-    wr, lr = RES["Ro"]
-    top.add(gdstk.Reference(CELLS["Ro"], (xro, co[1] - 2.0)))
-    stack(M1, M5, xro - 0.2, co[1] - 2.0 + lr + 0.13, xro + wr + 0.2, co[1] + 9.0)
-    stack(M1, M3, xro - 0.2, co[1] - 4.0, xro + wr + 0.2, co[1] - 2.13)
-    ch0.drop("VSS", xro + wr / 2, co[1] - 3.0)
-    H = cin[3] + 4.0
-    # M3's sources: a wide strap from their tie bar to the north ring
+    x_ro = co[2] + 4.0
+    w_ro, l_ro = RES["Ro"]
+    top.add(gdstk.Reference(CELLS["Ro"], (x_ro, co[1] - 2.0)))
+    stack(M1, M5, x_ro - 0.2, co[1] - 2.0 + l_ro + 0.13, x_ro + w_ro + 0.2, co[1] + 9.0)
+    stack(M1, M3, x_ro - 0.2, co[1] - 4.0, x_ro + w_ro + 0.2, co[1] - 2.13)
+    rf.drop("VSS", x_ro + w_ro / 2, co[1] - 3.0)
+    # -- the north edge: a TopMetal1 VSS bus over the ring from Cvb to M3's
+    # source strap, which carries the VSS pin; the coil ports and the VDD pin
+    # on TopMetal2 above it
+    cvb = s1["cvb"]
+    y_bus = cvb[3] + 2.5
+    H = y_bus + 9.0
+    x_bus_w, x_bus_e = cvb[0], s2["vss"][2]
+    rect(TM1, x_bus_w, y_bus, x_bus_e, H - 0.5)
+    rect(TM1, cvb[0] + 0.17, cvb[3] - 2.0, cvb[2] - 0.17, y_bus + 1.0)
     a, y, b = s2["vss"]
-    stack(M1, M2, a, y + 0.7, b, H - 3.0)
-    rect(M1, a, y, b, H - 1.0)
-    rect(M2, a, y, b, H - 1.0)
-    # coil ports to the north edge on TopMetal2
-    for net, (a, b), y0 in (("S1", s1["s1"], ym1), ("D1", s1["d1"], s1["ym2"]),
-                            ("D3", s2["d3"], ym3)):
+    stack(M2, TM1, x_bus_w, H - 2.5, a - 1.0, H - 0.5)
+    stack(M2, TM1, a, y, b, H - 0.5)
+    label(TM1, "VSS", (a + b) / 2, H - 4.0)
+    ports = (("S1", s1["s1"], y_m1 + 0.15), ("D1", s1["d1"], s1["d1_bar"][0]),
+             ("D3", s2["d3"], y_m3), ("VDD", vdd_port, y_tab))
+    for net, (a, b), y0 in ports:
         rect(TM2, a, y0, b, H - 0.5)
         label(TM2, net, (a + b) / 2, H - 2.0)
     label(M5, "RFIN", 1.5, cin[1] + 15.0)
     label(M5, "RFOUT", W - 1.5, co[1] + 12.0)
 
-    # -- channels, spines and the ring
-    spines = [("VDD", [ch2, ch0]), ("IREFIN", [ch1, ch2, ch3]), ("PB", [ch1, ch2]),
-              ("VG1", [ch0, ch1, ch2, ch3]), ("X1", [ch0, ch1, ch2]),
-              ("X3", [ch0, ch1, ch2]), ("VG3", [ch0, ch1, ch2, ch3]),
-              ("VF", [ch1, ch2]), ("ENB", [ch0, ch1, ch2, ch3]), ("ENH", [ch2, ch3]),
-              ("VCAS", [ch0, ch1, ch2, ch3]), ("P1", [ch0, ch2, ch3]),
-              ("P3", [ch0, ch2, ch3]),
-              ("PREB", [ch2, ch3]), ("PRE", [ch2, ch3]), ("EN", [ch2, ch3]),
-              ("IREF", [ch2, ch3]), ("Z1", [ch0, ch3]), ("FG1", [ch1]),
-              ("FG3", [ch1])]
-    pins = {"VDD", "X1", "X3", "PRE", "EN", "IREF", "FG1", "FG3"}
-    for k, (net, chs) in enumerate(spines):
+    # -- spines join each net's tracks; the bias pins are on the south edge
+    spines = [("VDD", [pmos, rf]), ("IREFIN", [bias, pmos, switch]), ("PB", [bias, pmos]),
+              ("VG1", [rf, bias]), ("X1", [rf, bias, pmos]),
+              ("X3", [rf, bias, pmos]), ("VG3", [rf, bias]),
+              ("VF", [bias, pmos]), ("ENB", [rf, bias, pmos, switch]),
+              ("ENH", [pmos, switch]), ("VCAS", [rf, pmos, switch]),
+              ("PREB", [rf, pmos, switch]), ("PRE", [rf, pmos, switch]),
+              ("EN", [pmos, switch]), ("IREF", [pmos, switch]), ("FG1", [bias]),
+              ("FG3", [bias])]
+    pins = {"X1", "X3", "PRE", "EN", "IREF", "FG1", "FG3"}
+    for k, (net, channels) in enumerate(spines):
         x = SPINE_X + 1.0 + k * PITCH
-        spine(net, x, chs, y_lo=1.0 if net in pins else None)
+        spine(net, x, channels, y_lo=1.0 if net in pins else None)
         if net in pins:
             label(M4, net, x, 1.5)
-    # -- bias MIMs east of the rows: the small ones on the south edge beside
-    # row 1, Ccas above them; bottom plates to the VSS ring
-    x, mims = x1 + 4.0, []
-    for name, net in MIM_ROW[:-1]:
+    # -- bias MIMs on the south edge east of the NMOS bias row; bottom plates
+    # to the VSS ring
+    x, mims = x_bias + 4.0, []
+    for name, net in BIAS_MIMS:
         b = mim(name, x, 5.0)
         stack(M2, M5, b[0] - 0.6, 0.5, b[2] + 0.6, 2.5)
         rect(M5, b[0] - 0.6, 0.5, b[2] + 0.6, b[1])
         mims.append((b, net))
         x = b[2] + 5.0
-    name, net = MIM_ROW[-1]
-    b = mim(name, W - 6.5 - MIM[name][0], mims[-1][0][3] + 5.0)
-    assert b[0] > x2 + 4.0 and b[3] + 3.0 < ch0.y0 and x < W - 2.5, "bias MIMs"
-    stack(M2, M5, W - 2.5, b[1], W - 0.5, b[1] + 10.0)
-    rect(M5, b[2], b[1], W - 0.5, b[1] + 10.0)
-    mims.append((b, net))
-    # bias MIM top plates rise to their tracks in C1
+    assert x < W - 2.5, "bias MIMs"
+    # bias MIM top plates rise to their tracks in the NMOS bias channel
     for b, net in mims:
         x = next(x for x in [b[0] + 2.0 + 0.5 * i for i in range(100)]
-                 if all(abs(x - s) > 0.8 for s in ch1.stubs))
-        plate_riser(b, x, ch1.y[net])
-        pad(M2, M4, x, ch1.y[net])
-        ch1.span[net][0] = min(ch1.span[net][0], x)
-        ch1.span[net][1] = max(ch1.span[net][1], x)
-    for ch in (ch1, ch3, ch0):
-        ch.finish(RING + 1.0, W - 4.0, 0.5, W - 0.5)
-    ch2.finish(X0 - 1.0, x2 - 1.0, SPINE_X - 0.5, x2)
+                 if all(abs(x - s) > 0.8 for s in bias.stubs))
+        plate_riser(b, x, bias.y[net])
+        pad(M2, M4, x, bias.y[net])
+        bias.span[net][0] = min(bias.span[net][0], x)
+        bias.span[net][1] = max(bias.span[net][1], x)
+    for channel in (bias, switch, rf):
+        channel.finish(RING + 1.0, W - 4.0, 0.5, W - 0.5)
+    pmos.finish(X0 - 1.0, x_pmos - 1.0, SPINE_X - 0.5, x_pmos)
     ring(W, H)
-    label(M2, "VSS", 1.5, H / 2)
     return W, H
 
 
@@ -671,19 +772,19 @@ def ring(W, H):
                            (0.5, 0.5, 2.5, H - 0.5), (W - 2.5, 0.5, W - 0.5, H - 0.5)):
         rect(M1, x0, y0, x1, y1)
         rect(M2, x0, y0, x1, y1)
-    for x in [1.0 + 4.0 * i for i in range(int((W - 3) / 4) + 1)]:
-        for y in (1.0, H - 2.0):
-            top.add(gdstk.Reference(CELLS["ptap"], (x, y)))
-            via_array(M1, x + 0.08, y + 0.2, x + 0.92, y + 0.8)
-    for y in [5.0 + 4.0 * i for i in range(int((H - 8) / 4) + 1)]:
-        for x in (1.0, W - 2.0):
-            top.add(gdstk.Reference(CELLS["ptap"], (x, y)))
-            via_array(M1, x + 0.08, y + 0.2, x + 0.92, y + 0.8)
+    tile_taps("ptap", 1.0, 1.0, W - 2.0, 2.0, 4.0, via=True)
+    tile_taps("ptap", 1.0, H - 2.0, W - 2.0, H - 1.0, 4.0, via=True)
+    tile_taps("ptap", 1.0, 5.0, 2.0, H - 3.0, 4.0, via=True)
+    tile_taps("ptap", W - 2.0, 5.0, W - 1.0, H - 3.0, 4.0, via=True)
 
 
 if __name__ == "__main__":
+    CELLS.update(make_devices())
     W, H = build()
     lib = gdstk.Library("nilda_core")
     lib.add(top, *top.dependencies(True))
     lib.write_gds(OUT, timestamp=datetime.datetime(2026, 1, 1))  # same bytes each build
     print(f"{OUT}: {W:.1f} x {H:.1f} um, {W * H:.0f} um2")
+    print("drawn gate resistance (ohm): device, ends contacted, fingers and contacts, bar, bar fed from, total")
+    for name, ends, fingers, bar, fed, total in GATE_TABLE:
+        print(f"  {name:3s} {ends}  {fingers:5.2f}  {bar:5.2f}  {fed:12s}  {total:5.2f}")

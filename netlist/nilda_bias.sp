@@ -54,19 +54,20 @@ XCx3    X3     VSS    cap_cmim  w=18u  l=18u
 * Cb3: as Cb1
 XCb3    VG3    VSS    cap_cmim  w=18u  l=18u
 
-* precharge switches across Rb1 and Rb3
+* precharge paths across Rb1 and Rb3, in the order G - switch - Rp - VG:
+* with PRE low the RF gate then sees only the off switch's junction
 * transmission gates, L = 0.5 um for a low Vth: at ss_cold 1.14 V a
 * 0.13 um NMOS has no gate drive at a 0.6 V node
 XMpi    PREB   PRE    VDD  VDD  sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XMni    PREB   PRE    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-XMs1n   P1     PRE    VG1  VSS  sg13_lv_nmos  w=10u  l=0.5u  ng=2
-XMs1p   P1     PREB   VG1  VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=2
-XMs3n   P3     PRE    VG3  VSS  sg13_lv_nmos  w=10u  l=0.5u  ng=2
-XMs3p   P3     PREB   VG3  VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=2
+XMs1n   G1     PRE    P1   VSS  sg13_lv_nmos  w=10u  l=0.5u  ng=2
+XMs1p   G1     PREB   P1   VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=2
+XMs3n   G3     PRE    P3   VSS  sg13_lv_nmos  w=10u  l=0.5u  ng=2
+XMs3p   G3     PREB   P3   VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=2
 * Rp1, Rp3: 3 kohm keeps the bypass of VG1 and VG3 off the RF gates while
 * PRE is high, yet charges Cin and Cc four times faster than Rb
-XRp1    P1     G1     VSS  rppd  w=0.5u  l=5.7u
-XRp3    P3     G3     VSS  rppd  w=0.5u  l=5.7u
+XRp1    P1     VG1    VSS  rppd  w=0.5u  l=5.7u
+XRp3    P3     VG3    VSS  rppd  w=0.5u  l=5.7u
 
 * power-down of the inner nodes
 * MFh: the long-L followers leak about 20 nA/um at ff_hot with VGS = 0, so

@@ -18,10 +18,9 @@ XMi2n   ENH    ENB    VSS  VSS  sg13_lv_nmos  w=2u   l=0.13u  ng=1
 XMcn    IREF   ENH    IREFIN VSS  sg13_lv_nmos  w=4u   l=0.5u  ng=1
 XMcp    IREF   ENB    IREFIN VDD  sg13_lv_pmos  w=8u   l=0.5u  ng=1
 
-* VCAS header and its RF bypass
-* Ron about 100 ohm against 2.4 pF and M2's gate: VCAS is up within 3 ns of EN
+* VCAS header; VCAS's RF bypass is Cvb on M2's gate, in stage 1
+* Ron about 100 ohm against Cvb's 3.4 pF: VCAS is up within 3 ns of EN
 XMh     VCAS   ENB    VDD  VDD  sg13_lv_pmos  w=20u  l=0.13u  ng=4
-XCcas   VCAS   VSS    cap_cmim  w=40u  l=40u
 
 * pull-downs, on only in power-down
 XMdg1   G1     ENB    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1

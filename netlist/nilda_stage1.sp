@@ -28,5 +28,9 @@ XM1     X1    G1    S1   VSS  sg13_lv_nmos  w=300u  l=0.13u  ng=50 rfmode=1
 * M2: 50 fingers of 4 um, 2/3 of M1 to keep Cdb off the tank; gate on
 * VCAS (VDD), an AC ground, so the plain model serves
 XM2     D1    VCAS  X1   VSS  sg13_lv_nmos  w=200u  l=0.13u  ng=50
+* Cvb: VCAS's whole RF bypass, on M2's gate strap (0.6 ohm away), top
+* plate on VSS. 3.4 pF, 19 ohm at 2.45 GHz: 1 pF here read 1.1 dB less S21
+* at tt, as the cascode's gate impedance feeds back into the input
+XCvb    VSS   VCAS  cap_cmim  w=80u  l=28.5u
 
 .ends nilda_stage1
