@@ -14,13 +14,14 @@ import pytest
 from meas import MeasurementError
 from meas.deck import run_ngspice, write_variant
 from meas.loops import LogSweep, loop_figures, read_probe_run, tian_loop_gain, worst_margin
-from meas.loops_post import SWEEP, loops_figures
+from meas.loops_post import NAMES as POST_NAMES, SWEEP, loops_figures
 
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DECK  = ROOT / "bench" / "loops.sp"
-NAMES = {"pm_deg", "pm1_deg", "gain1_db", "ugf1_hz", "pm3_deg", "gain3_db", "ugf3_hz"}
+NAMES = {"pm_deg", "pm1_deg", "gain1_db", "ugf1_hz", "pm3_deg", "gain3_db", "ugf3_hz",
+         "pm1_pre_deg", "gain1_pre_db", "ugf1_pre_hz", "pm3_pre_deg", "gain3_pre_db", "ugf3_pre_hz"}
 
 
 # known answers of T(s) = A0 / ((1 + s/p1)(1 + s/p2))
@@ -69,11 +70,19 @@ def write_run(path, frequency, voltage, current):
             handle.write("".join(f" {f:.8e}  {value:.8e} " for value in values) + "\n")
 
 
-def write_loop(folder, loop, a0, f1, f2, sign=1.0):
+def write_loop(folder, loop, a0, f1, f2, sign=1.0, tag=""):
+    """Both injections of one loop; tag "_pre" for the PRE-high runs."""
     frequency = SWEEP.frequencies()
     (v1, i1), (v2, i2) = amplifier_loop(frequency, a0, f1, f2, sign)
-    write_run(folder / f"loop{loop}_v.dat", frequency, v1, i1)
-    write_run(folder / f"loop{loop}_i.dat", frequency, v2, i2)
+    write_run(folder / f"loop{loop}{tag}_v.dat", frequency, v1, i1)
+    write_run(folder / f"loop{loop}{tag}_i.dat", frequency, v2, i2)
+
+
+def write_states(folder, low, high):
+    """Loops 1 and 3 with PRE low and with PRE high."""
+    for tag, loops in (("", low), ("_pre", high)):
+        for loop, known in zip(("1", "3"), loops):
+            write_loop(folder, loop, *known, tag=tag)
 
 
 def figures_from(folder, loop):
@@ -82,8 +91,10 @@ def figures_from(folder, loop):
     return loop_figures(voltage_run.frequency, tian_loop_gain(voltage_run, current_run))
 
 
-LOOP_A = (1000.0, 10e3, 10e6)
-LOOP_B = (100.0, 100e3, 20e6)
+LOOP_A = (1000.0, 10e3, 10e6)     # 51.9 deg
+LOOP_B = (100.0, 100e3, 20e6)     # 66.2 deg
+LOOP_C = (400.0, 100e3, 20e6)     # 38.9 deg
+LOOP_D = (300.0, 10e3, 10e6)      # 74.1 deg
 
 
 def test_two_pole_loop_gives_its_margin_and_crossing(tmp_path):
@@ -129,13 +140,31 @@ def test_tian_gain_does_not_depend_on_the_probe_direction():
 
 @pytest.mark.parametrize("first, second", [(LOOP_A, LOOP_B), (LOOP_B, LOOP_A)])
 def test_worst_loop_is_picked_in_either_order(tmp_path, first, second):
-    write_loop(tmp_path, "1", *first)
-    write_loop(tmp_path, "3", *second)
+    write_states(tmp_path, (first, second), (LOOP_D, LOOP_D))
     figures = loops_figures(tmp_path)
     assert figures["pm1_deg"] == pytest.approx(phase_margin(*first), rel=0.01)
     assert figures["pm3_deg"] == pytest.approx(phase_margin(*second), rel=0.01)
     assert figures["pm_deg"] == pytest.approx(phase_margin(*LOOP_A), rel=0.01)
     assert figures["pm_deg"] == min(figures["pm1_deg"], figures["pm3_deg"])
+
+
+@pytest.mark.parametrize("low, high", [
+    ((LOOP_A, LOOP_B), (LOOP_B, LOOP_C)),     # worst with PRE high, loop 3
+    ((LOOP_C, LOOP_B), (LOOP_A, LOOP_B)),     # worst with PRE low, loop 1
+])
+def test_worst_is_picked_over_both_pre_states(tmp_path, low, high):
+    write_states(tmp_path, low, high)
+    figures = loops_figures(tmp_path)
+    for tag, loops in (("", low), ("_pre", high)):
+        for loop, known in zip(("1", "3"), loops):
+            assert figures[f"pm{loop}{tag}_deg"] == pytest.approx(phase_margin(*known), rel=0.01)
+            assert figures[f"ugf{loop}{tag}_hz"] == pytest.approx(unity_frequency(*known), rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(phase_margin(*LOOP_C), rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(38.9, abs=0.2)
+
+
+def test_post_names_both_states():
+    assert set(POST_NAMES) == NAMES
 
 
 def test_worst_margin_names_the_least():
@@ -182,8 +211,7 @@ def test_log_sweep_has_the_decks_points():
 
 @pytest.fixture
 def good_loops(tmp_path):
-    write_loop(tmp_path, "1", *LOOP_A)
-    write_loop(tmp_path, "3", *LOOP_B)
+    write_states(tmp_path, (LOOP_A, LOOP_B), (LOOP_D, LOOP_C))
     return tmp_path
 
 
@@ -242,6 +270,17 @@ def test_post_fails_on_a_missing_file(good_loops):
     assert " = " not in result.stdout
 
 
+@pytest.mark.parametrize("name", ["loop1_pre_v.dat", "loop3_pre_i.dat"])
+def test_missing_pre_high_file_fails(good_loops, name):
+    (good_loops / name).unlink()
+    with pytest.raises(MeasurementError, match=name):
+        loops_figures(good_loops)
+    result = run_post(good_loops)
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_post_prints_every_figure(good_loops):
     result = run_post(good_loops)
     assert result.returncode == 0, result.stderr
@@ -260,18 +299,23 @@ def deck_run(tmp_path_factory):
     return folder
 
 
-def test_deck_reads_both_known_loops(deck_run):
+def test_deck_reads_both_known_loops_in_both_pre_states(deck_run):
+    # the case's second stages follow PRE: loop 1 A0 1000 -> 300, loop 3 100 -> 400
     figures = loops_figures(deck_run)
-    for loop, known in (("1", LOOP_A), ("3", LOOP_B)):
-        expected = 20 * math.log10(abs(two_pole(1e3, *known)))
-        assert figures[f"gain{loop}_db"] == pytest.approx(expected, abs=0.02)
-        assert figures[f"pm{loop}_deg"] == pytest.approx(phase_margin(*known), rel=0.01)
-        assert figures[f"ugf{loop}_hz"] == pytest.approx(unity_frequency(*known), rel=0.01)
-    assert figures["pm_deg"] == pytest.approx(phase_margin(*LOOP_A), rel=0.01)
+    for tag, loops in (("", (LOOP_A, LOOP_B)), ("_pre", (LOOP_D, LOOP_C))):
+        for loop, known in zip(("1", "3"), loops):
+            expected = 20 * math.log10(abs(two_pole(1e3, *known)))
+            assert figures[f"gain{loop}{tag}_db"] == pytest.approx(expected, abs=0.02)
+            assert figures[f"pm{loop}{tag}_deg"] == pytest.approx(phase_margin(*known), rel=0.01)
+            assert figures[f"ugf{loop}{tag}_hz"] == pytest.approx(unity_frequency(*known), rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(phase_margin(*LOOP_C), rel=0.01)
 
 
 def test_deck_holds_no_models_or_temperature():
     text = DECK.read_text().lower()
     assert ".lib" not in text
     assert ".temp" not in text
-    assert "@" not in text.replace("@vt", "").replace("@it", "")
+    # only the deck's own sources are reached by @: the probes, PRE and the supply
+    for own in ("@vt", "@it", "@vpre", "@vdd"):
+        text = text.replace(own, "")
+    assert "@" not in text
