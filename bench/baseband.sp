@@ -5,6 +5,9 @@ NILDA bias wake-up after EN, no tone
 
 .include sg13g2_stdcell.spice
 .options method=gear
+* KLU: the model bench, which runs this deck on the RC-extracted core, took
+* 3.2 minutes at tt against 5.9 without it, with the same figures
+.options klu
 
 * supplies
 * The reference mirror has its own supply, so Vdd carries the macro alone.

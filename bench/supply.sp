@@ -6,6 +6,8 @@ NILDA supply bench: power-down current, then enabled power
 .include ../netlist/nilda.sp
 .include board.inc
 .options method=gear reltol=1e-4
+* No KLU: with it the operating point on the RC-extracted core, EN low, met a
+* singular matrix, and the run went past 12 minutes against 2 without it
 
 * supplies, the macro's pins measured apart
 Vdd     vdd     0      {vdd}

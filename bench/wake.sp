@@ -7,6 +7,10 @@ NILDA wake-up from power-down with a -40 dBm tone
 .include board.inc
 .include $ROOT/bench/nilda_seq.inc
 .options method=gear reltol=1e-4
+* KLU: on the RC-extracted core it ran this deck at tt in 11.9 CPU-minutes
+* against 34.3 with the sparse solver, with the same figures; the deck has
+* no .noise, which KLU would break
+.options klu
 
 * supplies
 Vdd     vdd     0      {vdd}
