@@ -92,6 +92,25 @@ touchstone: gds
 	done
 	@ls build/touchstone/*.s2p
 
+# The wiring resistance's cost at tt: sp and noise on the lock's RC extraction
+# and on a capacitance-only one (design/nilda_conly.toml), one configuration
+# after the other, then S21, S11 and NF of both and RC minus C-only. Every run
+# is made, then any failure or missing figure fails the target.
+CONLY  = design/nilda_conly.toml
+WIRING = build/wiring
+.PHONY: wiring
+wiring: gds
+	rm -rf $(WIRING) && mkdir -p $(WIRING)
+	@failed=0; \
+	signoff sim $(CONFIG) sp noise --corner tt --samples 0 --out $(WIRING)/rc \
+	    > $(WIRING)/rc.txt 2>&1 || failed=1; \
+	cat $(WIRING)/rc.txt; \
+	signoff sim $(CONLY) sp noise --corner tt --samples 0 --out $(WIRING)/conly \
+	    > $(WIRING)/conly.txt 2>&1 || failed=1; \
+	cat $(WIRING)/conly.txt; \
+	$(PYTHON) -m meas.wiring $(WIRING)/rc.txt $(WIRING)/conly.txt tt || failed=1; \
+	exit $$failed
+
 # design-time runs on the schematic, outside CI
 DESIGN        = design/nilda_design.toml
 LOCKED        = tt ss_hot ss_cold ff_cold ff_hot
