@@ -483,7 +483,8 @@ def stage1(x_west, y_m1, rf):
     x_east, x_mid = m1.x1, (x_west + m1.x1) / 2
     ns = len(m1.strips)
     even, odd = list(range(0, ns, 2)), list(range(1, ns, 2))
-    y_half1 = y_m1 + m1.h / 2
+    y_split1 = y_m1 + 0.62 * m1.h              # S1 below, X1 above: S1 is the
+                                               # more sensitive to resistance
     # -- G1: gates contacted at both ends. The low bar sits on a Metal1 to
     # TopMetal1 strap fed from Cin over its whole length; the high bar's
     # Metal1-Metal2 strap joins it at both ends of the device.
@@ -505,28 +506,38 @@ def stage1(x_west, y_m1, rf):
         via_array(M1, a, y_m1 - 0.25, b, y_high - 0.45)   # clear of the bars' vias
     bar = (strap_e - strap_w) / (y_high_top - y_high + 0.13) * parallel_sheet(M1, M2)
     gate_resistance("M1", 2, bar, "both ends")
-    # -- S1: sources on Metal2 over the lower half, stacked to TopMetal2
-    m1.drain_bar(even, y_m1 + 0.15, y_half1 - 0.15)
-    stack(M2, TM2, x_west + 0.2, y_m1 + 0.15, x_east - 0.2, y_half1 - 0.15)
+    # -- S1: sources on Metal2 over the lower part, stacked to TopMetal2
+    m1.drain_bar(even, y_m1 + 0.15, y_split1 - 0.15)
+    stack(M2, TM2, x_west + 0.2, y_m1 + 0.15, x_east - 0.2, y_split1 - 0.15)
+    # -- substrate ties above M1's high strap, so that M1's body is tied on
+    # both sides; joined on Metal1 and Metal2 to the low tie bar west of M1
+    y_tap = y_high_top + 0.3
+    x_tap_w = x_west - 3.0
+    end = tile_taps("ptap", x_tap_w, y_tap, x_east + 1.5, y_tap + 1.0, 1.5)
+    rect(M1, x_tap_w, y_tap, end, y_tap + 1.0)
+    rect(M2, x_tap_w, y_tap + 0.05, end, y_tap + 0.95)
+    via_array(M1, x_tap_w, y_tap + 0.05, end, y_tap + 0.95)
     # -- M2 above, its sources (X1) over its lower part, drains (D1) over
     # the upper part, tall enough for TopVia2
-    m2 = Mos("M2", x_west, y_high_top + 0.6)
+    m2 = Mos("M2", x_west, y_tap + 1.6)
     y_m2 = m2.y
     y_split2 = y_m2 + 1.45
     m2.drain_bar(even, y_m2 + 0.15, y_split2 - 0.15)
     m2.drain_bar(odd, y_split2 + 0.15, y_m2 + m2.h - 0.15)
-    # -- X1: drains of M1 on Metal2 over its upper half, one Metal3 plate up
+    # -- X1: drains of M1 on Metal2 over its upper part, one Metal3 plate up
     # to M2's sources
-    m1.drain_bar(odd, y_half1 + 0.15, y_m1 + m1.h - 0.15)
-    rect(M3, x_west + 0.2, y_half1 + 0.15, x_east - 0.2, y_split2 - 0.15)
-    via_array(M2, x_west + 0.5, y_half1 + 0.15, x_east - 0.5, y_m1 + m1.h - 0.15)
+    m1.drain_bar(odd, y_split1 + 0.15, y_m1 + m1.h - 0.15)
+    rect(M3, x_west + 0.2, y_split1 + 0.15, x_east - 0.2, y_split2 - 0.15)
+    via_array(M2, x_west + 0.5, y_split1 + 0.15, x_east - 0.5, y_m1 + m1.h - 0.15)
     via_array(M2, x_west + 0.5, y_m2 + 0.15, x_east - 0.5, y_split2 - 0.15)
-    # -- D1 plate to TopMetal1 over M2; TopMetal2 on the east half to the
-    # north edge; the TopMetal1 bar east to the tank
+    # -- D1 plate to TopMetal2 over M2, whose TopMetal2 runs north to the
+    # edge over the whole width; the TopMetal1 bar east to the tank. S1's
+    # TopMetal2 leaves west, clear of it
     d1_bar = (y_split2 + 0.15, y_m2 + m2.h - 0.15)
-    stack(M2, TM1, x_west + 0.2, d1_bar[0], x_east - 0.2, d1_bar[1])
-    d1_port = (x_mid + 1.25, x_east - 0.5)
-    stack(TM1, TM2, d1_port[0], d1_bar[0], d1_port[1], d1_bar[1])
+    stack(M2, TM2, x_west + 0.2, d1_bar[0], x_east - 0.2, d1_bar[1])
+    d1_port = (x_west + 0.5, x_east - 0.5)
+    s1_port = (x_west - 11.0, x_west - 2.0)
+    rect(TM2, s1_port[0], y_m1 + 0.15, x_west + 1.0, y_split1 - 0.15)
     # -- VCAS: M2's gate bar on a Metal1 to Metal5 strap, Cvb's bottom plate
     # on it; a stub west drops to the track for the header and pull-down
     y_cas = m2.gate_bar("top", x_from=x_west - 2.75, x_to=x_east + 0.4)
@@ -563,7 +574,8 @@ def stage1(x_west, y_m1, rf):
     y_rs = y_m1 + 0.8
     top.add(gdstk.Reference(CELLS["Rsr"], (x_rs, y_rs)))
     y_z1 = y_rs + l_rs + 0.13                   # Rsr's upper contact row
-    r1.drain_bar([0], y_z1 - 0.25, y_z1 + 0.55, x_to=x_rs + w_rs)
+    r1.drain_bar([0], y_m1 + 0.15, y_m1 + m1.h - 0.15)
+    rect(M2, r1.xc(0), y_z1 - 0.25, x_rs + w_rs, y_z1 + 0.55)
     via_array(M1, x_rs + 0.1, y_z1, x_rs + w_rs - 0.1, y_z1 + 0.3)
     # M2r drain (X1 of the bias) drops straight down
     x_x1 = r2.xc(1)
@@ -591,9 +603,19 @@ def stage1(x_west, y_m1, rf):
     rect(M1, x_rep - 0.4, y_tie_high - 0.5, x_vss + 0.4, y_tie_high + 0.5)
     rect(M1, x_rs + 0.02, y_tie_low, x_rs + w_rs - 0.02, y_rs - 0.13)
     rect(M1, x_vss - 0.4, y_tie_low, x_vss + 0.4, y_tie_high)
-    pad(M1, M3, x_vss, y_tie_low)
-    rf.drop("VSS", x_vss, y_tie_low)
-    return dict(y_strap=y_strap, y_g1_top=y_g1_top, s1=(x_west + 0.5, x_mid - 1.25),
+    # the low tie bar carries M1's and M2's bulk and Rsr's return: Metal1 to
+    # Metal5 along M1 (clear of the replicas' stubs), to TopMetal2 east of the
+    # stub, where a strap runs north to the VSS bus
+    y_t0, y_t1 = y_tie_low - 1.6, y_tie_low + 0.5
+    for k in (M1, M2):
+        rect(k, x_tap_w, y_t0, x_vss + 1.0, y_t1)
+        rect(k, x_tap_w, y_t0, x_tap_w + 1.0, y_tap + 1.0)
+    via_array(M1, x_tap_w, y_t0, x_vss + 1.0, y_t1)
+    via_array(M1, x_tap_w, y_t1 + 0.3, x_tap_w + 1.0, y_tap - 0.3)
+    stack(M2, M5, x_west - 0.6, y_t0, x_rep - 0.5, y_t1)
+    vss_strap = (x_vg1 + 0.6, y_t0, x_vss + 1.0)
+    stack(M2, TM2, x_vg1 + 0.6, y_t0, x_vss + 1.0, y_t1)
+    return dict(vss_strap=vss_strap, y_strap=y_strap, y_g1_top=y_g1_top, s1=s1_port,
                 x_d1=x_east - 1.0,
                 d1=d1_port, d1_bar=d1_bar, y_m2=y_m2, cvb=cvb, x_east=x_vss + 1.0)
 
@@ -673,6 +695,9 @@ def build():
     cd = mim("Cd", s1["x_east"] + 4.0, d1_high - 0.5 - MIM["Cd"][1])
     cc = mim("Cc", cd[2] + 9.0, d1_high - 0.5 - MIM["Cc"][1])
     rect(TM1, s1["x_d1"], d1_low, cc[0] + 3.0, d1_high)
+    # east of the replicas the D1 bar widens down to y_m1 - 1 (TopMetal1
+    # kept 1.64 um from the VSS strap's foot)
+    rect(TM1, s1["x_east"] - 3.0, y_m1 - 1.0, cc[0] + 3.0, d1_high)
     x_rd = cd[2] + 3.0
     w_rd, l_rd = RES["Rd"]
     y_rd = d1_high - 12.0
@@ -716,6 +741,9 @@ def build():
     rect(TM1, cvb[0] + 0.17, cvb[3] - 2.0, cvb[2] - 0.17, y_bus + 1.0)
     a, y, b = s2["vss"]
     stack(M2, TM1, x_bus_w, H - 2.5, a - 1.0, H - 0.5)
+    x0, y0, x1 = s1["vss_strap"]
+    rect(TM2, x0, y0, x1, H - 0.5)
+    via_array(TM1, x0, y_bus, x1, H - 0.5)
     stack(M2, TM1, a, y, b, H - 0.5)
     label(TM1, "VSS", (a + b) / 2, H - 4.0)
     ports = (("S1", s1["s1"], y_m1 + 0.15), ("D1", s1["d1"], s1["d1_bar"][0]),
