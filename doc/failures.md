@@ -164,3 +164,61 @@ read -14.0 dBm against -18.1 dBm on the extraction (`make model-curves` at tt), 
 clamped cubic then follows the extraction within 0.83 dB from -40 to -6 dBm (`make model-curves`
 of 04:17 UTC), and its IIP3 (-8.6 dBm at tt) lies between the transistors' figures at low and at
 high drive.
+
+## 20. Signed off on a capacitance-only extraction
+
+Both configurations ended SIGNOFF PASS while Magic extracted the core's wiring capacitance alone.
+On the resistance-and-capacitance extraction of the same GDS (`parasitics = "rc"`, now in the
+locked limits) the old core read S11 -7.86 dB at ss_hot against the -8 dB row, S21 16.9 to
+20.0 dB against 21.4 to 23.5 dB, and NF 2.17 dB at tt against 1.45 dB (`make wiring` at tt gave
+18.62 against 22.62 dB and 2.17 against 1.45 dB). The causes, net by net, from an effective-
+resistance reading of the extracted netlist and tt sp and noise runs with one net's wiring
+resistance set to nearly zero:
+- VCAS: M2's gate reached its only bypass, Ccas in the far corner, through 237 ohm. The
+  cascode's gate was no RF ground, which spoiled the match.
+- VDD: Cd's return reached the VDD pin in the south-west corner through ohms of thin metal;
+  zeroing VDD's wiring alone put S21 up 3.3 dB.
+- G1: the 0.26 um Metal1 gate bar of 50 fingers, fed from its west end, read 8.05 ohm from Cin
+  to the gates (NF 0.2 dB); G3's bar 7.3 ohm.
+- Z1: the replica's source route to Rsr in the switch row read 159 ohm, and Rsr's VSS end 31.7
+  ohm more, so the replica was degenerated twice as much as M1 and stage 1 ran high.
+- VSS: M3's sources reached the VSS pin on the west ring through 2.96 ohm.
+
+The fix is in the layout script: M1's gates are contacted at both ends on strapped bars fed from
+Cin's TopMetal1 over their whole length, M3's bar sits on a Metal1 to Metal5 strap fed from Cc,
+Cvb bypasses VCAS on M2's gate strap, Rsr stands beside M1r, the VDD pin is on the north edge at
+Cd's return and the VSS pin on a TopMetal1 bus over M3's source strap. The figures after the fix
+are in the README and the datasheet.
+
+## 21. A 1 pF VCAS bypass was too small
+
+The first local bypass on M2's gate strap was 1 pF (26 by 26 um), with Ccas still in the far
+corner. On the RC extraction at tt it read S21 21.10 dB and NF 1.38 dB, 1.1 dB and 0.17 dB
+from the same layout with its wiring resistance set to nearly zero, and the VCAS net was the
+largest share. Cvb of 2, 3 and 5 pF in that netlist read S21 21.48, 21.64 and 21.79 dB: 1 pF is
+65 ohm at 2.45 GHz, and the cascode's gate impedance feeds back into the input. Ccas, behind
+223 ohm, was no use as a bypass, so it was removed and Cvb made VCAS's whole bypass at 3.4 pF
+(80 by 28.5 um over M2 and the replicas), 0.64 ohm from M2's gates.
+
+## 22. KLU on the supply deck
+
+With `.options klu` the supply deck's operating point failed on a singular matrix at a VSS
+piece of the RC extraction and the run went on for 12 minutes against 2 without it. The supply
+deck keeps the default sparse solver; the wake, baseband and compression decks use KLU, which
+read the same figures to the printed digit at tt (wake: 52.249 ns, 18.585 dB on the old core)
+and ran 2.9 times faster.
+
+## 23. The wiring budget for S21
+
+The budget at tt is at most 0.3 dB of S21 and 0.1 dB of NF against the capacitance-only
+extraction of the same GDS (`make wiring`). Three attempts, each read at tt:
+1. Cvb of 1 pF on M2's gate strap, straps on G1, G3, S1, D1, D3, Rsr beside M1r, north VDD and
+   VSS pins: S21 1.1 dB and NF 0.17 dB from the zero-resistance reading of the same netlist.
+2. Cvb 3.4 pF and Ccas removed, substrate ties on both sides of M1 with the low tie bar stacked
+   to a TopMetal2 VSS strap, Z1 on a full via column: S21 -0.586 dB, NF +0.096 dB
+   (`make wiring`, RC against C only).
+3. D1's TopMetal2 over the whole width of M2, S1's led west: S21 -0.553 dB, NF +0.096 dB.
+NF is within its budget; S21 is not, and stands in signoff/pending with the best figure. What
+is left is spread over many nets: with one net's wiring set to nearly zero at a time, S1 gave
+0.11 dB, D1 0.12 dB (before attempt 3), M1's bulk 0.06 dB, VDD 0.06 dB, X1 and D3 0.04 dB each.
+M1's bulk reads 1.2 ohm to the VSS pin through Magic's tie network even with ties on both sides.
