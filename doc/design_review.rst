@@ -1,7 +1,7 @@
 NILDA design review findings
 ============================
 
-Two review rounds broke the plan before and after the first circuit, and each finding below is
+Three review rounds broke the plan, the first circuit and the signed-off macro, and each finding below is
 given with its failing case, its severity, the fix (or the reason there is none) and the test or
 run that covers it, with its result. "Sign-off run" is ``signoff run signoff/nilda.toml`` of
 2026-12-24 03:40 UTC on the extracted core (Magic, capacitance only, commit 5fd6786), in which
@@ -192,7 +192,98 @@ The second round was held on the first circuit, with its schematic in hand.
        of input resistance at 10 GHz, which the amplifier cannot add without spending it in
        band too.
 
-3. Lesser observations
+3. Findings of the third round
+------------------------------
+
+The third round was held on the signed-off macro, read as drawn, with Magic's resistance
+extraction of the same GDS. The locked limits now extract nilda_core with its wiring resistance
+(``[library] parasitics = "rc"``). "RC sign-off run" below is the run of ``signoff run
+signoff/nilda.toml`` inside ``.ci/run`` on a clean clone of commit CI_COMMIT (resistance and
+capacitance extraction); "wiring" is ``make wiring`` at tt on the final layout, which reads the
+sp and noise benches on the RC extraction and on a capacitance-only extraction of the same GDS
+(design/nilda_conly.toml). R10 to R12 are repaired by a later issue of work and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R6
+     - Signed off on capacitance only: with the RC extraction the old core read S11 -7.86 dB at
+       ss_hot (row -8 dB), S21 16.9 to 20.0 dB and NF 2.17 dB at tt; M2's gate reached its
+       bypass through 237 ohm.
+     - high
+     - The lock extracts with resistance. Cvb, 3.4 pF on M2's gate strap (0.64 ohm to the
+       gates), is VCAS's whole bypass and Ccas is gone; RF nets on wide straps with via arrays;
+       VDD pin at Cd's return and VSS pin on a TopMetal1 bus over M3's source strap, both on the
+       north edge (doc/failures.md, 20, 21).
+     - Every row at every corner on the RC extraction (RC sign-off run); ``make wiring`` at tt;
+       the new fault tests/faults/vcas_bypass_far.patch (Cvb at the far end of VCAS's route,
+       130 ohm away) on the S11 row.
+     - S11 -9.80 dB at worst (ss_hot), S21 20.24 to 22.74 dB, NF 1.00 to 1.65 dB. Wiring at tt:
+       S21 21.70 against 22.26 dB (C only), NF 1.315 against 1.218 dB. NF is within its 0.1 dB
+       budget; S21's 0.55 dB is over its 0.3 dB budget after three attempts and stands in
+       signoff/pending (doc/failures.md, 23). The VCAS fault reads S11 -6.57 dB at tt and is
+       caught (FAULT_RESULT).
+   * - R7
+     - M1's 50 gate fingers contacted at one end and fed from the west end of a 0.26 um Metal1
+       bar: about 10.7 ohm drawn, 8.05 ohm from Cin to the gates in the extraction.
+     - medium
+     - Gates contacted at both ends; the low bar on a Metal1 to TopMetal1 strap fed from Cin
+       over its whole length, the high bar on Metal1 and Metal2 joined to it at both ends of the
+       device; M3's bar on a Metal1 to Metal5 strap fed from Cc over its length. The layout
+       script computes the drawn gate resistance and fails above 2 ohm.
+     - The script's table (``make gds``); effective resistance of the RC extraction from Cin and
+       Cc to the gates; noise row.
+     - Drawn: M1 0.80 ohm, M3 0.42 ohm. Extraction: Cin to M1's gates 0.62 ohm, Cc to M3's
+       gates 0.89 ohm. NF 1.31 dB at tt (RC sign-off run). Pass.
+   * - R8
+     - With PRE low Rp1 was a 3.3 kohm shunt on G1 through P1's wiring and the switch's
+       junctions: 0.23 to 0.36 dB of NF.
+     - medium
+     - Path ordered G1 - transmission gate - Rp1 - VG1 (netlist/nilda_bias.sp), the gate in the
+       row beside G1 with its own well tie, and the same for G3.
+     - Noise row; wake row and release step on the RC extraction; loops bench with PRE low and
+       PRE high.
+     - Wake WAKE_RANGE ns with release steps RELEASE_RANGE dB (RC sign-off run). Loops: least
+       margin 56.7 deg (ff_cold), PRE high and stage 2 the worst at every corner; with PRE low
+       71.4 deg at tt. Pass.
+   * - R9
+     - The replica's source route to Rsr (159 ohm) doubled its degeneration: stage 1 6.19 mA
+       and 10.95 mW at tt.
+     - high
+     - Rsr beside M1r, Z1 on a via column over the replica's whole source strip and a Metal2
+       strap to Rsr's contact row; Rsr's VSS end on the stage's tie bar.
+     - Supply bench at every corner (stage currents, power row).
+     - Z1 reads 5.1 ohm in the extraction (Magic puts the replica's source terminal at one end
+       of its 6 um strip; the drawn strap is under 2 ohm) and Rsr's VSS end 2.6 ohm, against
+       M1's 3.7 ohm a fiftieth. Stage 1 5.14 mA, power 9.66 mW at tt; stage 1 4.59 to 5.71 mA
+       over the corners. Pass.
+   * - R10
+     - The model_gain row scores the model against the S21 it was fitted to.
+     - medium
+     - Not repaired here; taken by the next issue of work.
+     - model_gain row.
+     - Open.
+   * - R11
+     - The READY-after-gain check runs the model on typed-in parameters.
+     - medium
+     - Not repaired here; taken by the next issue of work.
+     - Model bench.
+     - Open.
+   * - R12
+     - mu's formula has no test with complex S-parameters.
+     - medium
+     - Not repaired here; taken by the next issue of work.
+     - Unit test.
+     - Open.
+
+4. Lesser observations
 ----------------------
 
 The lesser observations of the first round were taken in as follows.
