@@ -218,7 +218,21 @@ extraction of the same GDS (`make wiring`). Three attempts, each read at tt:
    to a TopMetal2 VSS strap, Z1 on a full via column: S21 -0.586 dB, NF +0.096 dB
    (`make wiring`, RC against C only).
 3. D1's TopMetal2 over the whole width of M2, S1's led west: S21 -0.553 dB, NF +0.096 dB.
-NF is within its budget; S21 is not, and stands in signoff/pending with the best figure. What
+With the smaller precharge switches of (24) the final layout reads S21 -0.487 dB and NF
++0.065 dB (`make wiring`). NF is within its budget; S21 is not, and stands in signoff/pending
+with that figure. What
 is left is spread over many nets: with one net's wiring set to nearly zero at a time, S1 gave
 0.11 dB, D1 0.12 dB (before attempt 3), M1's bulk 0.06 dB, VDD 0.06 dB, X1 and D3 0.04 dB each.
 M1's bulk reads 1.2 ohm to the VSS pin through Magic's tie network even with ties on both sides.
+
+## 24. The precharge switch on the RF gate held the gain low
+
+With the precharge path reordered to G1 - transmission gate - Rp1 - VG1, the switches of 10 and
+20 um (two fingers each, L 0.5 um) sat on G1 and G3 directly. While PRE was high their channels,
+about 100 fF, loaded the RF gates: in the wake bench of the CI run on the RC extraction the gain
+read 2.4 to 4.4 dB below its settled value until PRE fell, so t_wake was 200 to 203 ns at every
+corner (the stretch row still met), and the model bench's transient tail was not flat at two
+corners, so the model_gain row had no value there. The switches are now 2 and 4 um (one finger),
+about a fifth of the channel, with Rp1 and Rp3 cut from 3 to 1 kohm so that the path stays near
+3 kohm at tt (ron bench on the schematic: 2.38 kohm for the switch at tt, 7.80 kohm at ss_cold).
+With PRE low the smaller junctions also took 0.06 dB of NF off G1 at tt (`make wiring`).
