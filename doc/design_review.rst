@@ -145,7 +145,10 @@ The second round was held on the first circuit, with its schematic in hand.
      - t_wake 37.8 to 77.2 ns against the 100 ns budget; the gain is within 1 dB while PRE is
        high; release step 0.002 to 0.009 dB (0.18 to 0.31 dB on the schematic). PRE held low
        (``make wake-nopre``, 01:49 UTC, extraction): 150.1 ns at tt, 195.1 ns at ss_cold.
-       Pass.
+       Passed on that core. On the redrawn core, with the switches beside the RF gates (R8),
+       the RC sign-off run reads 90.3 to 200.6 ns and release steps 0.44 to 0.99 dB: the
+       100 ns budget is missed at tt and the fast corners and stands in signoff/pending; the
+       wake rows pass.
    * - R2
      - The design was centred on a model that extraction does not use, and the RF model's
        transient cost was unknown.
@@ -198,7 +201,7 @@ The second round was held on the first circuit, with its schematic in hand.
 The third round was held on the signed-off macro, read as drawn, with Magic's resistance
 extraction of the same GDS. The locked limits now extract nilda_core with its wiring resistance
 (``[library] parasitics = "rc"``). "RC sign-off run" below is the run of ``signoff run
-signoff/nilda.toml`` inside ``.ci/run`` on a clean clone of commit CI_COMMIT (resistance and
+signoff/nilda.toml`` inside ``.ci/run`` on a clean clone of commit f6ae735 (2026-12-24 15:06 UTC, both configurations SIGNOFF PASS) (resistance and
 capacitance extraction); "wiring" is ``make wiring`` at tt on the final layout, which reads the
 sp and noise benches on the RC extraction and on a capacitance-only extraction of the same GDS
 (design/nilda_conly.toml). R10 to R12 are repaired by a later issue of work and stay open here.
@@ -225,11 +228,11 @@ sp and noise benches on the RC extraction and on a capacitance-only extraction o
      - Every row at every corner on the RC extraction (RC sign-off run); ``make wiring`` at tt;
        the new fault tests/faults/vcas_bypass_far.patch (Cvb at the far end of VCAS's route,
        130 ohm away) on the S11 row.
-     - S11 -9.80 dB at worst (ss_hot), S21 20.24 to 22.74 dB, NF 1.00 to 1.65 dB. Wiring at tt:
-       S21 21.70 against 22.26 dB (C only), NF 1.315 against 1.218 dB. NF is within its 0.1 dB
-       budget; S21's 0.55 dB is over its 0.3 dB budget after three attempts and stands in
-       signoff/pending (doc/failures.md, 23). The VCAS fault reads S11 -6.57 dB at tt and is
-       caught (FAULT_RESULT).
+     - S11 -10.80 dB at worst (ss_hot), S21 20.64 to 23.02 dB, NF 0.96 to 1.57 dB. Wiring at
+       tt: S21 22.04 against 22.53 dB (C only), NF 1.254 against 1.189 dB. NF is within its
+       0.1 dB budget; S21's 0.49 dB is over its 0.3 dB budget after three attempts and stands in
+       signoff/pending (doc/failures.md, 23). The VCAS fault is caught by the S11 row: -7.05 to
+       -6.76 dB over the corners. Rows pass; budget partly missed.
    * - R7
      - M1's 50 gate fingers contacted at one end and fed from the west end of a 0.26 um Metal1
        bar: about 10.7 ohm drawn, 8.05 ohm from Cin to the gates in the extraction.
@@ -241,7 +244,7 @@ sp and noise benches on the RC extraction and on a capacitance-only extraction o
      - The script's table (``make gds``); effective resistance of the RC extraction from Cin and
        Cc to the gates; noise row.
      - Drawn: M1 0.80 ohm, M3 0.42 ohm. Extraction: Cin to M1's gates 0.62 ohm, Cc to M3's
-       gates 0.89 ohm. NF 1.31 dB at tt (RC sign-off run). Pass.
+       gates 0.89 ohm. NF 1.25 dB at tt (RC sign-off run). Pass.
    * - R8
      - With PRE low Rp1 was a 3.3 kohm shunt on G1 through P1's wiring and the switch's
        junctions: 0.23 to 0.36 dB of NF.
@@ -250,9 +253,11 @@ sp and noise benches on the RC extraction and on a capacitance-only extraction o
        row beside G1 with its own well tie, and the same for G3.
      - Noise row; wake row and release step on the RC extraction; loops bench with PRE low and
        PRE high.
-     - Wake WAKE_RANGE ns with release steps RELEASE_RANGE dB (RC sign-off run). Loops: least
-       margin 56.7 deg (ff_cold), PRE high and stage 2 the worst at every corner; with PRE low
-       71.4 deg at tt. Pass.
+     - NF 0.96 to 1.57 dB. Loops: least margin 54.1 deg (ff_cold), PRE high and stage 2 the
+       worst at every corner; PRE low 71.4 to 74.3 deg on stage 2. Wake 90.3 to 200.6 ns with
+       release steps 0.44 to 0.99 dB (RC sign-off run): the switch's channel now sits on the RF
+       gate while PRE is high, so R1's 100 ns budget is missed at tt and the fast corners
+       (doc/failures.md, 24; in signoff/pending). Rows pass; budget missed.
    * - R9
      - The replica's source route to Rsr (159 ohm) doubled its degeneration: stage 1 6.19 mA
        and 10.95 mW at tt.
