@@ -3,19 +3,23 @@
 ## 1. Description
 
 NILDA is a hard-IP low-noise amplifier for the 2.40 to 2.48 GHz receiver of a low-power radio. It
-wakes from power-down to within 1 dB of full gain in 38 to 77 ns, so that the radio can sleep
+wakes from power-down to within 1 dB of full gain in 90 to 201 ns, so that the radio can sleep
 between packets and still catch the preamble. An inductively degenerated cascode stage with an LC
-drain tank sets the noise figure (1.1 to 1.7 dB over the corners), and a common-source stage with
+drain tank sets the noise figure (0.96 to 1.57 dB over the corners), and a common-source stage with
 an L-C match drives 50 ohm. A replica bias mirror, precharge switches driven by the PRE pin, and a
 power-down network that pulls every gate to a rail and cuts the reference current make up the
 rest of the macro. A small wake sequencer (soft IP, SystemVerilog) runs in the radio's digital
 domain and drives EN and PRE. The macro uses the kit's sg13_lv MOS, cap_cmim and rppd only.
 
-Every figure below names its run and its source. "Extraction" is the Magic-extracted core
-(capacitance only) with the coils' pi model and the 150 fF pad estimate in the top cell; "model"
-is the Verilog-A model of section 8; "schematic" is the hand-written netlist. The sign-off run is
-`signoff run signoff/nilda.toml` of 2026-12-24 03:40 UTC (commit 5fd6786), unless a table says
-otherwise. The CI run of 04:29 UTC (commit 5bf75fa) read the same figures, the model's included.
+Every figure below names its run and its source. "Extraction" is the Magic-extracted core with
+its wiring resistance and capacitance (as the locked limits set it), with the coils' pi model and
+the 150 fF pad estimate in the top cell; "model" is the Verilog-A model of section 8;
+"schematic" is the hand-written netlist. The sign-off run is `signoff run signoff/nilda.toml`
+inside the CI run of 2026-12-24 15:06 UTC (`.ci/run` on a clean clone of commit f6ae735), which
+ended SIGNOFF PASS; sections 1, 5, 8's per-corner model figures where marked, and 10 are from it.
+Figures marked "earlier core" are from the capacitance-only sign-off of commit 5fd6786 (03:40 UTC)
+or the runs named beside them, on the core before it was redrawn for its wiring resistance, and
+were not run again: the two-tone table, the curves of section 6 and the PRE-held-low wake.
 
 ## 2. Block diagram
 
@@ -75,28 +79,32 @@ sign-off run (extraction). Min and max are the least and greatest corner, typ is
 
 | parameter | min | typ | max | unit | limit | bench |
 |---|---|---|---|---|---|---|
-| gain S21 | 21.43 | 22.62 | 23.49 | dB | >= 12 | sp |
-| S11, worst over 2.40 to 2.48 GHz | -16.34 | -15.83 | -14.43 | dB | <= -8 | sp |
-| S22, worst over 2.40 to 2.48 GHz | -21.13 | -15.51 | -12.82 | dB | | sp |
-| stability, least mu 0.1 to 10 GHz | 1.0075 | 1.0077 | 1.0079 | | > 1 | sp |
-| noise figure | 1.14 | 1.45 | 1.73 | dB | <= 4.5 | noise |
-| transducer gain in transient, -40 dBm tone | 21.35 | 22.58 | 23.48 | dB | >= 12 | wake |
-| input P1dB | -19.02 | -18.13 | -17.30 | dBm | | model bench, extraction |
+| gain S21 | 20.64 | 22.04 | 23.02 | dB | >= 12 | sp |
+| S11, worst over 2.40 to 2.48 GHz | -13.34 | -12.15 | -10.80 | dB | <= -8 | sp |
+| S22, worst over 2.40 to 2.48 GHz | -20.42 | -16.03 | -13.73 | dB | | sp |
+| stability, least mu 0.1 to 10 GHz | 1.0069 | 1.0071 | 1.0074 | | > 1 | sp |
+| noise figure | 0.96 | 1.25 | 1.57 | dB | <= 4.5 | noise |
+| transducer gain in transient, -40 dBm tone | 20.52 | 21.95 | 22.97 | dB | >= 12 | wake |
+| input P1dB | -18.71 | -17.64 | -16.74 | dBm | | model bench, extraction |
 
 The least mu falls at 0.1 GHz at every corner, where the input is nearly lossless behind the
-board's Lg. From 0.5 GHz up the least mu is 1.0083 to 1.0093, at 10 GHz. The input P1dB is read
-from the model bench's compression run on the extracted macro (`p1db_dbm`, 04:20 UTC, section 8).
+board's Lg; from 0.5 GHz up it is 1.0071 to 1.0077. The input P1dB is read from the model
+bench's compression run on the extracted macro (`p1db_dbm`, sign-off run).
 
-Two-tone intermodulation was run at tt only, because 100 ns of both tones takes about 2 minutes
-of the extracted macro a level (`make model-curves` of 2026-12-24 04:17 UTC, the code of commit
-67f2ad3; tones at 2.44 and 2.46 GHz). The worse of the two third-order products gives the IIP3
-below, on the extraction and on the model.
+Two-tone intermodulation was run at tt only, on the earlier core (`make model-curves` of
+2026-12-24 04:17 UTC, the code of commit 67f2ad3; tones at 2.44 and 2.46 GHz). The worse of the
+two third-order products gives the IIP3 below, on the extraction and on the model.
 
 | input power per tone (dBm) | -35 | -30 | -25 | -20 |
 |---|---|---|---|---|
 | IM3, extraction (dBc) | -57.9 | -48.9 | -30.5 | -17.0 |
 | IIP3, extraction (dBm) | -6.1 | -5.5 | -9.8 | -11.5 |
 | IIP3, model (dBm) | -8.5 | -8.6 | -8.8 | -9.5 |
+
+At tt the wiring's resistance costs 0.49 dB of S21 and 0.065 dB of NF against a capacitance-only
+extraction of the same layout (`make wiring`, commit f6ae735's layout: 22.04 against 22.53 dB,
+1.254 against 1.189 dB), against budgets of 0.3 and 0.1 dB; the S21 budget is listed as not met
+in section 12.
 
 ### 5.2 Supply and bias
 
@@ -105,15 +113,15 @@ enabled with no signal, VDD and the IREF pin together; power-down current is fro
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|---|
-| supply power, enabled | 9.87 | 8.77 | 8.19 | 10.84 | 11.72 | mW | <= 12 at tt |
-| stage 1 current | 5.29 | 5.01 | 4.78 | 5.50 | 5.88 | mA | |
-| stage 2 current | 2.67 | 2.44 | 2.16 | 2.83 | 3.15 | mA | |
-| bias branch, IREF included | 0.26 | 0.25 | 0.24 | 0.27 | 0.27 | mA | |
-| power-down current | 0.011 | 0.024 | 0.0001 | 0.004 | 0.64 | uA | <= 5 |
+| supply power, enabled | 9.66 | 8.55 | 7.92 | 10.59 | 11.49 | mW | <= 12 at tt |
+| stage 1 current | 5.14 | 4.85 | 4.59 | 5.33 | 5.71 | mA | |
+| stage 2 current | 2.65 | 2.41 | 2.12 | 2.81 | 3.14 | mA | |
+| bias branch, IREF included | 0.26 | 0.24 | 0.24 | 0.27 | 0.27 | mA | |
+| power-down current | 0.011 | 0.023 | 0.0001 | 0.004 | 0.63 | uA | <= 5 |
 
-The stage currents are held by replicas of M1 and M3: stage 1 draws -4% to +18% of its 5.0 mA
-budget and stage 2 -14% to +26% of its 2.5 mA. The sequencer's own VDDD current is not part of the power-down figure
-(section 9).
+The stage currents are held by replicas of M1 and M3: stage 1 draws -8% to +14% of its 5.0 mA
+budget and stage 2 -15% to +26% of its 2.5 mA. The sequencer's own VDDD current is not part of
+the power-down figure (section 9).
 
 ### 5.3 Wake-up
 
@@ -125,26 +133,28 @@ from within 1 dB of its settled value. The release step is the settled gain less
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|---|
-| t_wake, 200 ns PRE pulse | 49.9 | 63.4 | 77.2 | 41.3 | 37.8 | ns | <= 1000, stretch <= 300 |
-| release step at PRE's fall | 0.002 | 0.007 | 0.009 | 0.003 | -0.005 | dB | |
+| t_wake, 200 ns PRE pulse | 199.7 | 90.3 | 109.5 | 200.6 | 200.4 | ns | <= 1000, stretch <= 300 |
+| release step at PRE's fall | 0.73 | 0.47 | 0.44 | 0.99 | 0.85 | dB | |
 
-With a sequencer that never pulses PRE (`make wake-nopre`, 2026-12-24 01:49 UTC, extraction) the
-macro wakes in 150.1 ns at tt and 195.1 ns at ss_cold.
+At tt and the fast corners the gain stays 0.7 to 1.0 dB low while PRE is high, because the
+precharge switches sit on the RF gates, so t_wake is PRE's fall; the 100 ns design budget is not
+met there (section 12). With a sequencer that never pulses PRE (`make wake-nopre`, earlier core,
+2026-12-24 01:49 UTC) the macro woke in 150.1 ns at tt and 195.1 ns at ss_cold.
 
 ### 5.4 Bias loops and mismatch
 
 The replica loops are feedback amplifiers, each broken with a Tian probe at its follower's gate on
-the whole macro (loops bench of the sign-off run, extraction).
+the whole macro, with PRE low and with PRE high (loops bench of the sign-off run, extraction).
 
 | parameter | min | typ | max | unit | limit |
 |---|---|---|---|---|---|
-| phase margin, stage 1 loop | 73.4 | 73.6 | 85.9 | deg | >= 45 |
-| phase margin, stage 2 loop | 70.0 | 70.4 | 71.9 | deg | >= 45 |
-| DC loop gain, stage 1 loop | 23.5 | 33.7 | 33.7 | dB | |
-| DC loop gain, stage 2 loop | 21.9 | 23.4 | 24.4 | dB | |
+| phase margin, stage 1 loop, PRE low | 75.8 | 75.8 | 87.6 | deg | >= 45 |
+| phase margin, stage 2 loop, PRE low | 71.5 | 71.7 | 74.3 | deg | >= 45 |
+| phase margin, stage 1 loop, PRE high | 67.7 | 70.8 | 86.0 | deg | >= 45 |
+| phase margin, stage 2 loop, PRE high | 54.1 | 56.3 | 66.1 | deg | >= 45 |
 
-Over 10 fixed-seed mismatch samples at tt (sign-off run, extraction) S21 is 21.71 to 23.41 dB and
-the noise figure 1.41 to 1.49 dB.
+Over 10 fixed-seed mismatch samples at tt (sign-off run, extraction) S21 is 21.48 to 22.86 dB and
+the noise figure 1.20 to 1.29 dB.
 
 ## 6. Typical curves
 
@@ -295,12 +305,15 @@ only. The clock net's own charge belongs to the radio's clock driver and is not 
 
 ## 10. Layout
 
-The core measures 264.5 by 141.7 um, 37,092 um2 by the sign-off of the drawn core (coils and pad
-not included), with 1,361 fF of extracted wiring capacitance. RFIN is on the west edge with Cin
-beside it, RFOUT on the east edge, the coil ports S1, D1 and D3 on TopMetal2 along the north edge,
-and the bias and power-down rows along the south edge. The replicas sit beside their stage devices
-with a dummy finger each side, and a ring of substrate ties surrounds the core.
+The core measures 274.2 by 168.0 um, 45,643 um2 by the sign-off of the drawn core in the same CI
+run (coils and pad not included), with 1,385 fF of extracted wiring capacitance. RFIN is on the
+west edge with Cin beside it, RFOUT on the east edge, the coil ports S1, D1 and D3 and the VDD
+pin on TopMetal2 along the north edge over a TopMetal1 VSS bus that carries the VSS pin, and the
+bias and power-down rows along the south edge. Cvb (3.4 pF, VCAS's bypass) covers M2 and the
+replicas. The replicas sit beside their stage devices with a dummy finger each side, M1 has
+substrate ties on both sides, and a ring of substrate ties surrounds the core.
 `signoff run signoff/nilda_core.toml` passes the kit's DRC with zero errors and matches in LVS.
+The picture below is drawn by `make layout-png` from the GDS of commit f6ae735.
 
 ![layout of nilda_core](img/nilda_core_layout.png)
 
@@ -319,9 +332,16 @@ The following views are made from the sources by the Makefile.
 
 The items below stand in signoff/pending or are budgets of the design that were missed.
 
-- At ff_hot stage 1 draws 18% and stage 2 26% more than their budgets of 5.0 and 2.5 mA, against
-  a design budget of +-15% that no locked row holds. Three attempts are recorded in
+- At ff_hot stage 2 draws 26% more than its budget of 2.5 mA, against a design budget of +-15%
+  that no locked row holds (stage 1 is now +14%). Three attempts are recorded in
   doc/failures.md (10).
+- The wiring's resistance costs 0.49 dB of S21 at tt against a capacitance-only extraction of
+  the same layout, against a 0.3 dB budget (NF 0.065 dB, within its 0.1 dB). Three attempts are
+  recorded in doc/failures.md (23); signoff/pending row wiring_budget.
+- With the 200 ns PRE pulse t_wake is 199.7 to 200.6 ns at tt and the fast corners against a
+  100 ns design budget, because the precharge switches beside the RF gates hold the gain 0.7 to
+  1.0 dB low while PRE is high (doc/failures.md, 24); signoff/pending row wake_budget. The
+  locked wake rows (1000 ns, stretch 300 ns) are met.
 - The least mu from 0.5 GHz is 1.008 against a design budget of 1.05, because the board's Lg is
   nearly reactive at 10 GHz. The locked row (mu above 1 from 0.1 to 10 GHz) is met.
 - Lg is a board part. An on-chip Lg drawn as a dual-layer spiral, with its noise cost, is later
