@@ -3,18 +3,19 @@
 # -----------------------------------------------------------------------------
 # Devices are the kit's KLayout PCells (layout/pcells.py, run through
 # $PYTHON_EXE); this script places them and draws the wiring into
-# build/gds/nilda_core.gds. North edge: coil ports S1, D1, D3. West: RFIN.
+# build/gds/nilda_core.gds. North edge: coil ports S1, D1, D3 and the VDD pin
+# on TopMetal2, over a TopMetal1 VSS bus that carries the VSS pin. West: RFIN.
 # East: RFOUT. South: bias rows, bias MIMs and the pins of the bias.
 #
 # Wiring plan: every row of small devices has a channel below it; each gate,
 # source and drain drops a Metal3 stub to its net's Metal2 track there. Metal4
-# spines at the west end join a net's tracks in different channels. RF nets
-# run on TopMetal1 and TopMetal2.
+# spines at the west end join a net's tracks in different channels. The core
+# is signed off with its wiring resistance, so RF nets run on wide straps of
+# stacked metal with via arrays, up to TopMetal1 and TopMetal2.
 
 import datetime
 import json
 import os
-import re
 import subprocess
 import sys
 import tempfile

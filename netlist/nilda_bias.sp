@@ -59,16 +59,16 @@ XCb3    VG3    VSS    cap_cmim  w=18u  l=18u
 * transmission gates, L = 0.5 um for a low Vth: at ss_cold 1.14 V a
 * 0.13 um NMOS has no gate drive at a 0.6 V node. Small, as their channel
 * sits on the RF gate while PRE is high: at 10 and 20 um (about 100 fF) the
-* gain read 2.4 to 4.4 dB low until PRE fell. Ron about 2 kohm at tt
+* gain read 2.4 to 4.4 dB low until PRE fell. Ron 2.4 kohm at tt, 7.8 at ss_cold
 XMpi    PREB   PRE    VDD  VDD  sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XMni    PREB   PRE    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMs1n   G1     PRE    P1   VSS  sg13_lv_nmos  w=2u   l=0.5u  ng=1
 XMs1p   G1     PREB   P1   VDD  sg13_lv_pmos  w=4u   l=0.5u  ng=1
 XMs3n   G3     PRE    P3   VSS  sg13_lv_nmos  w=2u   l=0.5u  ng=1
 XMs3p   G3     PREB   P3   VDD  sg13_lv_pmos  w=4u   l=0.5u  ng=1
-* Rp1, Rp3: 1 kohm, with the switch about 3 kohm at tt: keeps the bypass of
-* VG1 and VG3 off the RF gates while PRE is high, yet charges Cin and Cc
-* three times faster than Rb
+* Rp1, Rp3: 1 kohm, with the switch about 3.4 kohm at tt: keeps the bypass
+* of VG1 and VG3 off the RF gates while PRE is high, yet charges Cin and Cc
+* three times faster than Rb at tt (about as fast as Rb at ss_cold)
 XRp1    P1     VG1    VSS  rppd  w=0.5u  l=1.9u
 XRp3    P3     VG3    VSS  rppd  w=0.5u  l=1.9u
 
