@@ -203,7 +203,7 @@ a run, from its start to the last write of its log. In the CI run of 2026-12-24 
 to 12.5 minutes a corner (KLU in the transient decks), the model bench 2.7 to 3.0, the flow 1.1
 on two threads, the rtl bench 0.4 and every other bench under 1.8 a corner, mismatch samples
 included: 88.2 run-minutes in all. 242 unit tests passed, both runs ended SIGNOFF PASS, and the
-whole of `.ci/run` took 1,084 s. The commits after f6ae735 change only documents.
+whole of `.ci/run` took 1,084 s. The commits after f6ae735 change only documents, comments and an unused import; the GDS is byte-identical.
 
 ## 3. Sign-off
 
