@@ -112,6 +112,27 @@ def p1db_dbm(source_amplitudes, output_amplitudes):
     return None if at_p1db is None else float(dbm(np.sqrt(at_p1db)))
 
 
+def level_gain_db(source_amplitudes, output_amplitudes, level=0):
+    """Transducer gain at one level, 20 log10(2 |Vout| / |Vsrc|), in dB."""
+    source = np.asarray(source_amplitudes, dtype=float)
+    output = np.asarray(output_amplitudes, dtype=float)
+    if source.size != output.size or not 0 <= level < source.size:
+        raise MeasurementError(f"no level {level + 1} in both channels")
+    if not (source[level] > 0 and output[level] > 0):
+        raise MeasurementError(f"no tone at level {level + 1}")
+    return float(20.0 * np.log10(2.0 * output[level] / source[level]))
+
+
+def gain_error_db(model_gains_db, transistor_gain_db):
+    """Largest |model - transistors| over the model's gain figures, in dB."""
+    model = np.asarray(model_gains_db, dtype=float)
+    if model.size == 0:
+        raise MeasurementError("no model gain to compare")
+    if not (np.all(np.isfinite(model)) and np.isfinite(transistor_gain_db)):
+        raise MeasurementError("a gain to compare is not finite")
+    return float(np.max(np.abs(model - transistor_gain_db)))
+
+
 def iip3_dbm(a1, a3):
     """IIP3 of the cubic on a matched input: A^2 = 4/3 a1 / a3."""
     if a3 <= 0:

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.model_fit import (amplitude_of, compression_fit, dbm, iip3_dbm, level_amplitudes,
-                            p1db_dbm, rc_fit, two_tone_iip3)
+from meas.model_fit import (amplitude_of, compression_fit, dbm, gain_error_db, iip3_dbm,
+                            level_amplitudes, level_gain_db, p1db_dbm, rc_fit, two_tone_iip3)
 
 TONE = 2.45e9
 LEVEL_TIME = 10e-9
@@ -89,6 +89,49 @@ def test_missing_output_tone_must_fail():
     output[3] = 0.0
     with pytest.raises(MeasurementError, match="no output tone"):
         compression_fit(source, output)
+
+
+# -----------------------------------------------------------------------------
+# gain against the transistors
+# -----------------------------------------------------------------------------
+def test_lowest_level_gain_of_a_cubic():
+    # the fundamental of a1 A - a3 A^3 is a1 A - 3/4 a3 A^3: 0.0026 dB down at -40 dBm
+    source, output = fit_record(12.6, 500.0)
+    amplitude = amplitude_of(-40.0)
+    expected = 20 * np.log10(12.6 - 0.75 * 500.0 * amplitude ** 2)
+    assert level_gain_db(source, output) == pytest.approx(expected, abs=2e-4)
+    assert level_gain_db(source, output, 7) < level_gain_db(source, output) - 1.0
+
+
+def test_level_gain_of_no_tone_or_no_level_fails():
+    source, output = fit_record(12.6, 500.0)
+    with pytest.raises(MeasurementError):
+        level_gain_db(source, output, 8)
+    output[0] = 0.0
+    with pytest.raises(MeasurementError, match="no tone"):
+        level_gain_db(source, output)
+
+
+@pytest.mark.parametrize("model", [[22.10, 21.70, 22.00], [22.00, 21.70, 22.10],
+                                   [21.70, 22.10, 22.00]])
+def test_gain_error_is_the_largest_in_any_order(model):
+    # 0.3 dB under the transistors beats 0.1 dB over them, whatever its place
+    assert gain_error_db(model, 22.0) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("model, expected", [([22.5, 21.8], 0.5), ([21.8, 22.5], 0.5),
+                                             ([21.5, 22.2], 0.5), ([22.2, 21.5], 0.5)])
+def test_gain_error_takes_either_sign(model, expected):
+    assert gain_error_db(model, 22.0) == pytest.approx(expected)
+
+
+def test_gain_error_of_nothing_or_nan_fails():
+    with pytest.raises(MeasurementError):
+        gain_error_db([], 22.0)
+    with pytest.raises(MeasurementError):
+        gain_error_db([22.0, float("nan")], 22.0)
+    with pytest.raises(MeasurementError):
+        gain_error_db([22.0], float("nan"))
 
 
 # -----------------------------------------------------------------------------

@@ -104,6 +104,8 @@ wrdata impedance.dat v(a)
 @pytest.mark.parametrize("temp", [27, 85])
 def test_rppd_makes_thermal_noise(tmp_path, temp):
     # the node's noise is 4 k T Re(Z), Re(Z) from an ac run of the same deck
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's .spiceinit and resistor models are needed")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
     (tmp_path / "rppd.sp").write_text(RPPD_DECK.format(temp=temp))

@@ -146,3 +146,53 @@ def test_band_figures_from_case_file():
 def test_gain_point_off_the_grid_fails():
     with pytest.raises(MeasurementError, match="not a point"):
         Sweep(2.40e9, 2.48e9, 16).index_of(2.45e9)
+
+
+# -----------------------------------------------------------------------------
+# reactive two-port: series L with its loss, then a shunt C with its loss
+# -----------------------------------------------------------------------------
+REACTIVE_HZ = 2.45e9
+
+
+def cascade_s(abcd, z0=50.0):
+    """S of one ABCD matrix in a z0 system, by the textbook conversion."""
+    (a, b), (c, d) = abcd
+    denominator = a + b / z0 + c * z0 + d
+    return two_port([(a + b / z0 - c * z0 - d) / denominator],
+                    [2.0 / denominator],
+                    [2.0 * (a * d - b * c) / denominator],
+                    [(-a + b / z0 - c * z0 + d) / denominator])
+
+
+def series_l_shunt_c(reverse=False):
+    omega = 2 * np.pi * REACTIVE_HZ
+    series = np.array([[1.0, 4.0 + 1j * omega * 3e-9], [0.0, 1.0]])
+    shunt  = np.array([[1.0, 0.0], [2e-3 + 1j * omega * 1e-12, 1.0]])
+    return cascade_s(shunt @ series if reverse else series @ shunt)
+
+
+def largest_reflection(s11, s21, s12, s22, points=20001):
+    """Largest |reflection| at port 2 over every passive termination |G| = 1 of port 1.
+
+    That image of the unit circle is a circle, and mu is one over the reach
+    of its far edge: no conjugate is taken on this route."""
+    termination = np.exp(2j * np.pi * np.arange(points) / points)
+    return np.max(np.abs(s22 + s12 * s21 * termination / (1 - s11 * termination)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_of_a_lossy_reactive_two_port_by_its_reflection_circles(reverse):
+    s = series_l_shunt_c(reverse)
+    s11, s12, s21, s22 = s[0, 0, 0], s[0, 0, 1], s[0, 1, 0], s[0, 1, 1]
+    assert abs(s11.imag) > 0.1 and abs(s21.imag) > 0.1
+    mu_load   = 1 / largest_reflection(s11, s21, s12, s22)
+    mu_source = 1 / largest_reflection(s22, s12, s21, s11)
+    assert mu_load != pytest.approx(mu_source, abs=0.01)
+    assert edwards_sinsky_mu(s)[0] == pytest.approx(min(mu_load, mu_source), abs=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_of_a_lossy_reactive_two_port_by_hand(reverse):
+    # 3 nH with 4 ohm, then 1 pF with 2 mS across it, at 2.45 GHz in 50 ohm:
+    # mu 1.0907 and mu' 1.0717; without the conjugates they read 0.73 and 0.84
+    assert edwards_sinsky_mu(series_l_shunt_c(reverse))[0] == pytest.approx(1.0717, abs=2e-4)

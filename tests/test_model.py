@@ -8,6 +8,7 @@ from meas import MeasurementError
 from meas.deck import swap_dut
 from meas.wrdata import read_wrdata
 from model import bench
+from model.sequencer_bench import ready_after_gain
 
 TT_HEADER = """* tt for the model's tests
 .lib cornerMOSlv.lib mos_tt
@@ -114,3 +115,24 @@ def test_negative_power_down_current_must_fail():
         bench.model_parameters(measured)
     measured["rc"]["initial"] = 1e-8
     assert bench.model_parameters(measured)["idd_pd"] == pytest.approx(1e-8)
+
+
+# -----------------------------------------------------------------------------
+# READY against the fitted model's gain
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("tau, ready_in_time", [(30e-9, True), (600e-9, False)])
+def test_ready_is_judged_on_the_card_it_is_given(model_folder, tmp_path, tau, ready_in_time):
+    # READY comes 40 clocks, 1 us, after EN: a macro whose gain takes 2.2 tau
+    # of 1.3 us to settle must fail the check
+    bench.write_model_card(model_folder, {"gain_db": 20.0, "a3": 300.0, "nf_db": 3.0, "tau": tau,
+                                          "idd_on": 8e-3, "idd_pd": 10e-9})
+    ready = ready_after_gain(tmp_path / "sequencer", model_folder / "nilda.osdi",
+                             model_folder / "nilda_model.inc", model_folder / "header.spice", 1.2)
+    assert ready["checks"] > 10
+    if ready_in_time:
+        assert ready["failures"] == []
+        assert ready["t_wake_ns"] == pytest.approx(2.216 * 30.0, rel=0.1)
+        assert 900.0 < ready["margin_ns"] < 1000.0
+    else:
+        assert ready["failures"]
+        assert ready.get("margin_ns", -1.0) < 0

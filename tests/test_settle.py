@@ -79,19 +79,48 @@ def write_bias_file(path, time, columns):
             handle.write(" ".join(f"{instant:.9e} {column[i]:.9e}" for column in columns) + "\n")
 
 
-def test_bias_figures_on_a_known_record(tmp_path):
+# Each node record: final value, step below final before t0 (mV), then an RC
+# recovery with tau (ns). EN rises at 100 ns, PRE falls at 300 ns.
+BIAS_RECORDS = {
+    "a": (0.55, 50.0, 300.0, 20.0),
+    "b": (0.60, 20.0, 300.0, 10.0),
+    "c": (0.48, 30.0, 250.0, 15.0),
+    "d": (0.52, -40.0, 300.0, 25.0),
+}
+
+
+def bias_record(time, final, step_mv, t0_ns, tau_ns):
+    decay = np.where(time < t0_ns * 1e-9, 1.0, np.exp(-(time - t0_ns * 1e-9) / (tau_ns * 1e-9)))
+    return final - 1e-3 * step_mv * decay
+
+
+def bias_settle_ns(step_mv, t0_ns, tau_ns):
+    return t0_ns - 100.0 + tau_ns * math.log(abs(step_mv) / 2.0)
+
+
+def bias_error_mv(step_mv, t0_ns, tau_ns):
+    return -step_mv * math.exp(-max(300.0 - t0_ns, 0.0) / tau_ns)
+
+
+# The same four records in the node columns as listed, then in reverse order,
+# so that every node sees another record and each figure must follow its node.
+@pytest.mark.parametrize("order", [("a", "b", "c", "d"), ("d", "c", "b", "a")])
+def test_bias_figures_on_a_known_record(tmp_path, order):
     time = np.arange(0.0, 1.0e-6, 0.5e-9)
     enable = np.where(time >= 100e-9, 1.2, 0.0)
     precharge = np.where((time >= 100e-9) & (time < 300e-9), 1.2, 0.0)
-    late = np.where(time < 300e-9, 0.0, 1.0 - np.exp(-(time - 300e-9) / TAU))
-    vcas = np.where(time >= 100e-9, 1.2, 0.0)
-    node = 0.55 - 0.05 + 0.05 * late
-    write_bias_file(tmp_path / "bias.dat", time, [enable, precharge, vcas, node, node, node, node])
+    vcas = np.where(time < 100e-9, 0.0, 1.2 * (1.0 - np.exp(-(time - 100e-9) / 1e-9)))
+    records = dict(zip(["vg1", "g1", "vg3", "g3"], (BIAS_RECORDS[key] for key in order)))
+    nodes = [bias_record(time, *records[name]) for name in ["vg1", "g1", "vg3", "g3"]]
+    write_bias_file(tmp_path / "bias.dat", time, [enable, precharge, vcas, *nodes])
     figures = bias_figures(tmp_path / "bias.dat", 1.2)
-    expected = 200 + 1e9 * TAU * math.log(0.05 / 2e-3)
-    assert figures["settle_vg1_ns"] == pytest.approx(expected, rel=0.01)
-    assert figures["settle_vcas_ns"] == pytest.approx(0.0, abs=1.0)
-    assert figures["g1_error_at_pre_mv"] == pytest.approx(-50.0, abs=0.5)
+    assert figures["settle_vcas_ns"] == pytest.approx(math.log(1.2 / 2e-3), abs=1.0)
+    for name, (_, step, t0, tau) in records.items():
+        assert figures[f"settle_{name}_ns"] == pytest.approx(bias_settle_ns(step, t0, tau), abs=1.0)
+    for name in ["g1", "g3"]:
+        _, step, t0, tau = records[name]
+        assert figures[f"{name}_error_at_pre_mv"] == pytest.approx(
+            bias_error_mv(step, t0, tau), abs=0.5)
 
 
 def test_garbled_or_missing_record_fails(tmp_path):
