@@ -4,7 +4,7 @@ NILDA sequencer counts on the amplifier model
 * -----------------------------------------------------------------------------
 
 * Logic simulation has no analog corner: the buffers run at tt, 27 C, 1.2 V.
-* meas.sequencer_bench runs this deck once for each compiled pre_cycles and
+* model.sequencer_bench runs this deck once for each compiled pre_cycles and
 * ready_cycles, with the include below pointed at that build.
 .lib cornerMOSlv.lib mos_tt
 .temp 27

@@ -3,17 +3,9 @@ NILDA sequencer READY against the model's gain
 * sequencer_gain.sp   READY against the model's settling gain
 * -----------------------------------------------------------------------------
 
-* Logic simulation has no analog corner: the buffers run at tt, 27 C, 1.2 V.
-* meas.sequencer_bench runs this deck with the default counts, 8 and 40.
-.lib cornerMOSlv.lib mos_tt
-.temp 27
-.param vdd  = 1.2
-.param vddd = 1.2
+* The model bench runs this deck at each corner, under that corner's header,
+* with the default counts (8 and 40) and the card it fitted there.
 .include $ROOT/bench/nilda_seq.inc
-
-* slowest wake time constant
-* Above the slowest corner's fit, 38.4 ns at ss_cold in the model bench.
-.param tau_slowest = 40n
 
 * supplies
 Vdd     vdd     0      {vdd}
@@ -29,8 +21,8 @@ Xseq    vddd 0 clk rstn wake en pre ready   nilda_seq_drv
 Cen     en      0      50f
 Cpre    pre     0      50f
 
-* model
-.model nilda_model nilda tau={tau_slowest}
+* model, fitted at this corner
+.include nilda_model.inc
 Nnilda  in      out    en    vdd   0   nilda_model
 
 * -40 dBm available from 50 ohm, from the wake request on

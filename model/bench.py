@@ -3,17 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from meas import MeasurementError
 from meas.deck import run_ngspice, swap_dut
-from meas.model_fit import (compression_fit, iip3_dbm, level_amplitudes, p1db_dbm,
-                            rc_fit, two_tone_iip3)
+from meas.model_fit import (compression_fit, gain_error_db, iip3_dbm, level_amplitudes,
+                            level_gain_db, p1db_dbm, rc_fit, two_tone_iip3)
 from meas.noise import nf_at
 from meas.noise_post import NOISE_POINT, SWEEP as NOISE_SWEEP
 from meas.post import environment_number, main_guard, print_figure
@@ -22,9 +19,10 @@ from meas.sparams import band_figures
 from meas.touchstone import read_network
 from meas.wake import measure_wake_file
 from meas.wrdata import read_wrdata
+from model.runs import ROOT, compile_model, prepare
+from model.sequencer_bench import ready_after_gain
 
 
-ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 TONE  = 2.45e9
 
@@ -105,19 +103,6 @@ def write_deck(deck, folder, header, netlist=None, model=None, changes=None, nam
     return path
 
 
-def prepare(folder):
-    """A run folder with the kit's .spiceinit, which loads the MOS models' OSDI."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MeasurementError("PDK_ROOT is not set")
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    except OSError as error:
-        raise MeasurementError(f"cannot prepare {folder}: {error}") from None
-    return folder
-
-
 def simulate(deck, folder, header, timeout, netlist=None, model=None, changes=None, name=None):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     path = write_deck(deck, folder, header, netlist, model, changes, name)
@@ -127,6 +112,12 @@ def simulate(deck, folder, header, timeout, netlist=None, model=None, changes=No
 # -----------------------------------------------------------------------------
 # transistors
 # -----------------------------------------------------------------------------
+def compression_levels(folder):
+    """Source and output tone amplitudes of each level of compression.dat."""
+    time, (source, output) = read_wrdata(folder / "compression.dat", 2, least_rows=1000)
+    return level_amplitudes(time, source, output, TONE, LEVEL_TIME, LEVELS, LEVEL_WINDOW)
+
+
 def transistor_figures(folder, header, netlist, vdd):
     simulate("sp.sp", folder, header, 600, netlist=netlist)
     simulate("noise.sp", folder, header, 600, netlist=netlist)
@@ -137,9 +128,8 @@ def transistor_figures(folder, header, netlist, vdd):
     figures = {"s21_db": band_figures(band.s, BAND.index_of(GAIN_POINT))["s21_db"],
                "nf_db": nf_at(folder / "noise.dat", NOISE_SWEEP, NOISE_POINT)}
 
-    time, (source, output) = read_wrdata(folder / "compression.dat", 2, least_rows=1000)
-    source_amplitudes, output_amplitudes = level_amplitudes(
-        time, source, output, TONE, LEVEL_TIME, LEVELS, LEVEL_WINDOW)
+    source_amplitudes, output_amplitudes = compression_levels(folder)
+    figures["level_gain_db"] = level_gain_db(source_amplitudes, output_amplitudes)
     figures["compression"] = compression_fit(source_amplitudes, output_amplitudes)
     figures["p1db_dbm"] = p1db_dbm(source_amplitudes, output_amplitudes)
 
@@ -170,20 +160,6 @@ def model_parameters(measured):
 # -----------------------------------------------------------------------------
 # model
 # -----------------------------------------------------------------------------
-def compile_model(folder, timeout=300):
-    osdi = folder / "nilda.osdi"
-    try:
-        result = subprocess.run(["openvaf", str(ROOT / "model/nilda.va"), "-o", str(osdi)],
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise MeasurementError("openvaf is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"openvaf ran over {timeout} s") from None
-    if result.returncode != 0 or not osdi.exists():
-        raise MeasurementError("openvaf failed:\n" + result.stdout + result.stderr)
-    return osdi
-
-
 def write_model_card(folder, parameters):
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     (folder / "nilda_model.inc").write_text(
@@ -196,6 +172,7 @@ def model_figures(folder, header, vdd):
     simulate("noise.sp", folder, header, 300, model=True)
     simulate("model_wake.sp", folder, header, 600, model=True)
     simulate("twotone.sp", folder, header, 600, model=True)
+    simulate("compression.sp", folder, header, 600, model=True)
 
     band = read_network(folder / "band.s2p", BAND)
     wake = measure_wake_file(folder / "wake.dat", vdd)
@@ -207,6 +184,7 @@ def model_figures(folder, header, vdd):
         "wake_gain_db": wake.gain_db,
         "t_wake_ns":   wake.t_wake_ns,
         "iip3_dbm":    two_tone_iip3(time[whole], source[whole], output[whole], LOW_TONE, HIGH_TONE),
+        "level_gain_db": level_gain_db(*compression_levels(folder)),
     }
 
 
@@ -218,6 +196,7 @@ def main():
     header  = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd  = environment_number("SIGNOFF_VDD")
+    vddd = environment_number("SIGNOFF_VDDD")
 
     measured = transistor_figures(prepare(folder / "transistors"), header, netlist, vdd)
     parameters = model_parameters(measured)
@@ -225,11 +204,26 @@ def main():
     compile_model(model_folder)
     write_model_card(model_folder, parameters)
     model = model_figures(model_folder, header, vdd)
+    ready = ready_after_gain(folder / "sequencer", model_folder / "nilda.osdi",
+                             model_folder / "nilda_model.inc", header, vddd)
 
     # model against the transistors
-    gain_err = max(abs(model["s21_db"] - measured["s21_db"]), abs(model["wake_gain_db"] - measured["s21_db"]))
+    # The reference is the compression transient's lowest level, -40 dBm:
+    # no parameter of the model's gain is taken from it.
+    gain_err = gain_error_db([model["s21_db"], model["wake_gain_db"], model["level_gain_db"]],
+                             measured["level_gain_db"])
     print_figure("gain_err_db", gain_err)
     print_figure("iip3_dbm", model["iip3_dbm"])
+
+    # READY against the model's gain, sequencer in d_cosim
+    for message in ready["failures"]:
+        print(f"FAIL ready: {message}")
+    print_figure("ready_checks", ready["checks"])
+    print_figure("ready_failures", len(ready["failures"]))
+    if "t_wake_ns" in ready:
+        print_figure("ready_t_wake_ns", ready["t_wake_ns"])
+    if "margin_ns" in ready:
+        print_figure("ready_margin_ns", ready["margin_ns"])
 
     # parameters
     print_figure("gain_db", parameters["gain_db"])
@@ -241,6 +235,7 @@ def main():
 
     # readings behind them
     print_figure("tran_gain_db", 20.0 * np.log10(measured["compression"]["a1"]))
+    print_figure("tran_level_gain_db", measured["level_gain_db"])
     if measured["p1db_dbm"] is not None:
         print_figure("p1db_dbm", measured["p1db_dbm"])
     print_figure("iip3_cubic_dbm", iip3_dbm(10 ** (parameters["gain_db"] / 20), parameters["a3"]))
@@ -248,6 +243,7 @@ def main():
     print_figure("model_s21_db", model["s21_db"])
     print_figure("model_wake_gain_db", model["wake_gain_db"])
     print_figure("model_t_wake_ns", model["t_wake_ns"])
+    print_figure("model_level_gain_db", model["level_gain_db"])
     print_figure("model_nf_db", model["nf_db"])
 
 

@@ -46,11 +46,13 @@ if [ -z "$failures" ] || [ -z "$unknowns" ]; then
     exit 1
 fi
 
-# d_cosim bench around the model
-# A run that cannot finish fails the bench, with or without --figures.
+# d_cosim bench around the model: the counts of every build on the model's
+# defaults (READY against the gain runs in the model bench, on each corner's
+# fitted card). A run that cannot finish fails the bench, with or without
+# --figures.
 if [ "$icarus_only" = no ]; then
     cosim_status=0
-    (cd "$root_dir" && ${PYTHON:-python3} -m meas.sequencer_bench "$work_dir/cosim") \
+    (cd "$root_dir" && ${PYTHON:-python3} -m model.sequencer_bench "$work_dir/cosim") \
         > "$work_dir/cosim.log" || cosim_status=$?
     cat "$work_dir/cosim.log"
     cosim_failures=$(sed -n 's/^cosim_failures = \([0-9][0-9]*\)$/\1/p' "$work_dir/cosim.log")
