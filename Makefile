@@ -48,14 +48,18 @@ tables:
 	$(PYTHON) size/devices.py
 	$(PYTHON) size/coils.py
 
-# drawn core: kit PCells through KLayout's Python, placed and wired by gdstk
+# drawn core: kit PCells through KLayout's Python, placed and wired by gdstk;
+# PYTHON_EXE (KLayout's Python) and PDK_ROOT come from the environment
 GDS        = build/gds/nilda_core.gds
-PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: gds layout-png
-gds:
+.PHONY: gds layout-png layout-env
+layout-env:
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE (KLayout's Python) is not set" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT (the folder that holds ihp-sg13g2) is not set" >&2; exit 1; }
+
+gds: layout-env
 	$(PYTHON) layout/nilda_core.py
 
-layout-png: gds
+layout-png: layout-env gds
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/img/nilda_core_layout.png 1000
 
 rtl-bench:

@@ -28,8 +28,12 @@ cp "$flow_dir/config.mk" "$flow_dir/nilda_seq.sdc" \
 
 # flow
 # Two threads at most, as other benches run beside this one. yosys-abc
-# writes its scratch files under TMPDIR.
-if ! (cd "$work_dir" && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
+# writes its scratch files under TMPDIR, so the flow gets a folder of its own
+# in the work folder, emptied before each run.
+flow_tmp=$work_dir/tmp
+rm -rf "$flow_tmp"
+mkdir -p "$flow_tmp"
+if ! (cd "$work_dir" && TMPDIR=$flow_tmp make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$design_dir/config.mk" WORK_HOME="$work_dir" \
         NUM_CORES=2 finish) > "$work_dir/flow.log" 2>&1; then
     tail -n 40 "$work_dir/flow.log" >&2

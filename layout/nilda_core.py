@@ -150,6 +150,8 @@ def make_devices():
     python = os.environ.get("PYTHON_EXE")
     if not python:
         sys.exit("nilda_core.py: PYTHON_EXE (KLayout's Python) is not set")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("nilda_core.py: PDK_ROOT (the folder that holds ihp-sg13g2) is not set")
     # The kit's PCell library writes and deletes fixed file names in the
     # temporary folder as it loads, so two builds at once break each other
     # unless each has a folder of its own.

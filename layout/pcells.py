@@ -8,7 +8,11 @@ import json
 import os
 import sys
 
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("pcells.py: PDK_ROOT (the folder that holds ihp-sg13g2) is not set")
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+if not os.path.isdir(KIT):
+    sys.exit(f"pcells.py: no KLayout library of the kit at {KIT}")
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 
 import klayout.db as db        # noqa: E402

@@ -9,7 +9,11 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("plot.py: PDK_ROOT (the folder that holds ihp-sg13g2) is not set")
 LYP = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+if not os.path.isfile(LYP):
+    sys.exit(f"plot.py: no layer properties of the kit at {LYP}")
 SHOWN = {1, 5, 8, 10, 30, 31, 36, 50, 67, 126, 134, 128}
 
 
