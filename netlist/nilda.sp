@@ -6,9 +6,10 @@
 .include nilda_core.sp
 
 .subckt nilda VDD VSS RFIN RFOUT IREF EN PRE
+* X1 and X3 join their followers' gates here, so the loops bench can break them
 Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3 X1 X1 X3 X3   nilda_core
 
-* pad, an estimate until the pad is drawn
+* pad, estimated until drawn
 XWpad   RFIN VSS cparasitic c=150f
 
 * coils, k as a share of the 3.7 nH reference spiral

@@ -1,8 +1,6 @@
 * -----------------------------------------------------------------------------
 * nilda_core.sp   drawn core: every transistor, MIM and rppd
 * -----------------------------------------------------------------------------
-* S1, D1 and D3 are ports for the coils Ls, Ld and Lo in the top cell. X1 and
-* FG1, X3 and FG3 are joined in the top cell; a loop-gain bench breaks them.
 
 .include nilda_bias.sp
 .include nilda_stage1.sp
