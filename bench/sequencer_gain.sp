@@ -36,9 +36,10 @@ pre_osdi nilda.osdi
 save v(clk) v(wake) v(en) v(pre) v(ready) v(vs) v(out)
 
 * The record ends about 100 ns after READY.
-* A 20 ps step is 20 points a period of the tone: the wake time reads within
-* 0.01 ns of a 10 ps run, in half the CPU time.
-tran 20p 1.25u 0 20p
+* A 10 ps step is 41 points a period of the tone. At 20 ps the linearised
+* record lost up to 1 % of the tone's amplitude where the solver's own steps
+* were coarse, so the ideal source read 1 % uneven at ff_hot and ss_hot.
+tran 10p 1.25u 0 10p
 
 * records for meas.sequencer and meas.wake
 wrdata logic.dat v(clk) v(wake) v(en) v(pre) v(ready)

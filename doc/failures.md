@@ -71,9 +71,9 @@ faster than Rb alone. The wake bench at tt on the schematic then read 57 ns, wit
 ## 9. Replica finger narrower than the stage's
 
 With M3 redrawn as 12 fingers of 10 um and its replica kept as one 2.4 um finger, stage 2 drew
-3.4 mA at ss_cold against 2.3 mA expected from the 1/50 ratio (operating point). The narrow
-finger's threshold differs from the wide one's. The replica is now two fingers of 1.2 um, the
-width of every M3 finger, and the ratio holds within 1% at equal VDS.
+3.4 mA at ss_cold against 2.3 mA expected from the 1/50 ratio (operating point), about 50% high.
+The narrow finger's threshold differs from the wide one's. The replica is now two fingers of
+1.2 um, the width of every M3 finger, and the ratio holds within 1% at equal VDS.
 
 ## 10. Stage-2 replica at a lower VDS than M3
 
@@ -148,8 +148,8 @@ zero now fails the fit instead of being clipped.
 ## 18. Two layout builds at once
 
 With a second fault that rebuilds the layout, the sign-off ran two `make gds` at once, and one
-stopped in the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre.py".
-The library writes and deletes fixed file names in the temporary folder as it loads. Each build
+stopped in the kit's PCell library with "No such file or directory" on a fixed file name in the
+system's temporary folder. The library writes and deletes such files there as it loads. Each build
 now runs the PCells with a temporary folder of its own, and two builds side by side give the same
 GDS.
 
@@ -236,3 +236,23 @@ corners, so the model_gain row had no value there. The switches are now 2 and 4 
 about a fifth of the channel, with Rp1 and Rp3 cut from 3 to 1 kohm so that the path stays near
 3 kohm at tt (ron bench on the schematic: 2.38 kohm for the switch at tt, 7.80 kohm at ss_cold).
 With PRE low the smaller junctions also took 0.06 dB of NF off G1 at tt (`make wiring`).
+
+## 25. A larger gate bias resistor
+
+With Rb1 at 1 Mohm in place of 10 kohm the input match moved, and NF read 0.12 dB worse (noise
+bench at tt on the schematic of the time; the run's date and commit were not recorded, and it was
+not repeated on the extracted core). Nothing is gained by going higher, so Rb1 stays at 10 kohm, a
+time constant of about 45 ns with Cin and Cgs,eff.
+
+## 26. The READY deck's record was too coarse for the source check
+
+In the CI run of commit e377f1b the ready_after_gain and ready_bench rows had no value at ff_hot:
+meas/wake.py refused the record because the ideal source's envelope after EN moved by 1.00 % of
+its median, at the edge of the 1 % it allows (ss_hot read the same, tt 0.64 %, ff_cold 0.81 %,
+ss_cold 0.31 %). bench/sequencer_gain.sp wrote its record at a 20 ps step, 20 points a period of
+the 2.45 GHz tone; linear interpolation between those points reads the tone's peaks low, and
+by more where the solver had taken its own steps coarser than 20 ps, so the envelope of an ideal
+source looked uneven. The 20 ps step had been compared with a 10 ps run at tt only. The deck now
+records at 10 ps (41 points a period). On a copy of the fixed deck the model bench at ff_hot
+(`signoff sim signoff/nilda.toml model --corner ff_hot`) read the source envelope within 0.11 %
+of its median and READY 960.9 ns after the gain, met.
