@@ -204,7 +204,9 @@ extraction of the same GDS. The locked limits now extract nilda_core with its wi
 signoff/nilda.toml`` inside ``.ci/run`` on a clean clone of commit f6ae735 (2026-12-24 15:06 UTC, both configurations SIGNOFF PASS) (resistance and
 capacitance extraction); "wiring" is ``make wiring`` at tt on the final layout, which reads the
 sp and noise benches on the RC extraction and on a capacitance-only extraction of the same GDS
-(design/nilda_conly.toml). R10 to R12 are repaired by a later issue of work and stay open here.
+(design/nilda_conly.toml). R10 to R12 and the lesser observations of this round (section 5) were
+repaired after that run; their rows name "the CI run", ``.ci/run`` on a clean clone of commit
+2a1e0e2 (2026-12-24 22:30 UTC, both configurations SIGNOFF PASS), and the unit tests or runs outside CI that show each repair.
 
 .. list-table::
    :header-rows: 1
@@ -270,23 +272,61 @@ sp and noise benches on the RC extraction and on a capacitance-only extraction o
        M1's 3.7 ohm a fiftieth. Stage 1 5.14 mA, power 9.66 mW at tt; stage 1 4.59 to 5.71 mA
        over the corners. Pass.
    * - R10
-     - The model_gain row scores the model against the S21 it was fitted to.
+     - The model_gain row scored the model's S21 against the S21 it was fitted to: equal to four
+       decimals at every corner, and 0.006 dB with the VCAS-header fault applied, so the row
+       could not fail.
      - medium
-     - Not repaired here; taken by the next issue of work.
-     - model_gain row.
-     - Open.
+     - The row now takes the largest error of three model gains (S21 from its fitted card, its
+       settled gain in the wake bench, and its gain at -40 dBm in the level sweep) against the
+       small-signal gain of the extracted macro at the lowest level (-40 dBm) of the compression
+       transient, a run that sets none of the model's parameters (meas/model_fit.py,
+       level_gain_db and gain_error_db; model/bench.py).
+     - model_gain row at every corner (the CI run); tests/test_meas_model.py: the level gain of a
+       known cubic, the larger error picked with unequal values in both orders and of either
+       sign, no model gain, no tone or a NaN failing; with the pick changed from largest to
+       smallest, 7 of its 8 gain-error cases fail. The VCAS-header fault
+       (tests/faults/vcas_header_phase.patch) applied to a copy outside CI, model bench at tt.
+     - The CI run: 0.0225 dB at tt, 0.0346 at ss_hot, 0.0382 at ss_cold, 0.0147 at ff_cold and
+       0.0098 at ff_hot, each the model's S21 against the extraction's gain at -40 dBm (limit
+       0.5 dB). With the fitted gain itself set 6.02 dB low in a copy of model/bench.py (commit
+       e377f1b, model bench at tt, outside CI) the row reads 6.008 dB and is missed, so the row
+       can fail. With the VCAS-header fault at tt the row reads 0.022 dB (model S21 22.035 dB,
+       transient gain 22.013 dB), against 0.023 dB without it: the model is fitted again on the
+       faulted circuit and follows it. The row holds the model to transistors it was not fitted
+       to; circuit faults are caught by the circuit's own rows (this one by the power-down row).
+       Pass.
    * - R11
-     - The READY-after-gain check runs the model on typed-in parameters.
+     - The READY-after-gain check ran the model on a typed-in tau (40 ns, "above the slowest
+       fit") and the model's tt defaults, so a slower macro passed unchanged; on the RC core the
+       fit read 48.9 ns at ss_cold.
      - medium
-     - Not repaired here; taken by the next issue of work.
-     - Model bench.
-     - Open.
+     - The check runs inside the model bench at each corner: bench/sequencer_gain.sp takes the
+       corner's fitted card, the sequencer in d_cosim with the kit buffers drives it, and
+       model/sequencer_bench.py prints the margin from READY's rise to the model's gain within
+       1 dB of final. Two project rows in signoff/nilda.toml hold it: ready_after_gain (margin
+       above 0 ns) and ready_bench (no failed check). The Icarus bench and its reset test are
+       unchanged.
+     - The two project rows at every corner (the CI run); tests/test_model.py: the same deck on
+       a card with tau 30 ns passes with its gain at 2.2 tau and a margin of 900 to 1000 ns, and
+       one with tau 600 ns fails (READY before the gain).
+     - The CI run: READY 946.6 ns after the model's 1 dB point at tt, 914.0 at ss_hot, 891.5
+       at ss_cold (tau 48.9 ns), 960.5 at ff_cold and 960.9 at ff_hot; 17 pin checks at each
+       corner, none failed. The first CI run of these repairs (commit e377f1b) gave both rows
+       no value at ff_hot: the deck's 20 ps record read the ideal source 1 % uneven after EN and
+       meas/wake.py refused it; the deck now records at 10 ps (doc/failures.md, 26).
+       tests/test_model.py passed in the CI run. Pass.
    * - R12
-     - mu's formula has no test with complex S-parameters.
+     - Removing the conjugate in mu's formula passed all 35 S-parameter tests and read mu 0.05
+       on the real sweep.
      - medium
-     - Not repaired here; taken by the next issue of work.
-     - Unit test.
-     - Open.
+     - A lossy two-port with reactive elements, a series 3 nH inductor with 4 ohm and a shunt
+       1 pF capacitor with 2 mS, at 2.45 GHz in 50 ohm: mu 1.0907 and mu' 1.0717 worked by hand
+       in the test, and the same least mu found again by sweeping every passive termination,
+       each with the ports in both orders.
+     - tests/test_meas_sparams.py (test_mu_of_a_lossy_reactive_two_port_by_hand and
+       _by_its_reflection_circles); the conjugates removed from meas/sparams.py in a copy.
+     - Without the conjugates the formula reads 0.73 and 0.84, and all four cases fail (pytest
+       -k reactive, 2026-12-24, on a copy of commit 68d6b17). Pass.
 
 4. Lesser observations
 ----------------------
@@ -309,7 +349,7 @@ The lesser observations of the first round were taken in as follows.
      - tests/test_model.py (clamp, two-tone of a cubic); tests/test_meas_model.py (fit of a
        known cubic); ``make model-curves`` at tt.
      - The clamp holds the output at 2/3 a1 x_peak within 1%; a known a1 and a3 come back
-       within 1%. Model IIP3 -9.49 to -7.74 dBm (model bench). Pass.
+       within 1%. Model IIP3 -9.18 to -7.17 dBm (model bench of the CI run). Pass.
    * - A failed .meas keeps its old value.
      - The model bench takes no figure from .meas: each is measured in Python from a written
        record, and a missing or garbled record fails the bench.
@@ -319,5 +359,74 @@ The lesser observations of the first round were taken in as follows.
      - Bridge levels from vddd, reset held low through the operating point, EN checked before
        the wake edge.
      - Wake bench (en_before_mv); the sequencer's d_cosim bench around the model.
-     - EN 0.005 mV at most before the edge (sign-off run); 622 checks of the d_cosim bench
-       pass. Pass.
+     - EN 0.005 mV at most before the edge (wake bench of the CI run); 605 checks of the
+       rtl bench's d_cosim runs and 17 a corner in the model bench's READY deck pass (the CI
+       run). Pass.
+
+5. Lesser observations of the third round
+-----------------------------------------
+
+The lesser observations of the third round were taken in as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 25 20
+
+   * - observation
+     - fix
+     - test or run
+     - result
+   * - tests/test_rtl.py ran the sequencer bench again and judged the logic rows and the PRE
+       counter fault, which the sign-off already runs and judges.
+     - Those tests are dropped. What stays tests the project's own bench: a bench that cannot
+       run fails, four RTL mutants written to a copy are caught, and the d_cosim demo runs.
+     - tests/test_rtl.py (the CI run); the logic rows and the PRE counter fault in
+       ``signoff run`` (the CI run).
+     - 257 unit tests passed in the CI run, tests/test_rtl.py among them; the logic rows met and
+       the PRE counter fault caught (149 failures) by ``signoff run``. Pass.
+   * - Machine paths in the Makefile, .ci/run, the layout script and a test's fallback.
+     - The Makefile, .ci/run, the layout scripts and the tests require PDK_ROOT and PYTHON_EXE
+       and stop with a one-line message naming the variable; the flow gets a temporary folder
+       of its own in its work folder; doc/failures.md quotes no machine path.
+     - ``git grep`` for absolute machine paths; ``make gds`` and ``.ci/run`` with each variable
+       unset (2026-12-24, commit e377f1b).
+     - No machine path in a committed file. Each run stops at once with "PDK_ROOT (the folder
+       that holds ihp-sg13g2) is not set" or "PYTHON_EXE (KLayout's Python) is not set". Pass.
+   * - The README's source column said extraction where the sign-off labels the wake and
+       function rows schematic (the kit's sequencer buffers have no layout).
+     - The source column gives the sign-off's label, and a sentence beside the table says why
+       those rows are labelled schematic while their core is the same extraction.
+     - README section 3.1 against the sign-off's report of the CI run.
+     - The labels agree. Pass.
+   * - The bias bench has no row, so CI never runs it, and the documents did not say so.
+     - README 3.2, doc/crossings.md and the datasheet say so where its figures are quoted, with
+       the run that made them (``make crossings`` on the schematic, 2026-12-24 01:14 UTC,
+       commit c86e77c). No row is added: its settling figures are budgets of the plan, and the
+       wake bench's rows judge the settled amplifier.
+     - Reading of the three documents.
+     - Said in each. Open as a budget: no run on the extracted core is recorded.
+   * - The bias settle test used identical node columns, so swapping them passed.
+     - The known record gives each node its own time constant and final value, and the test
+       runs with the columns in both orders.
+     - tests/test_settle.py (test_bias_figures_on_a_known_record, both orders; the CI run).
+     - Pass in both orders.
+   * - Loops with PRE high read 52 to 58 deg at every corner, and no bench ran that case.
+     - The loops bench breaks each replica loop with PRE low and with PRE high; the row takes
+       the least margin of both.
+     - Loops row at every corner (the CI run).
+     - The CI run: least margin 54.1 deg (ff_cold, stage 2 with PRE high); with PRE high stage
+       2 reads 54.1 to 66.1 deg and stage 1 67.7 to 86.0 deg, with PRE low 71.5 to 87.6 deg.
+       Pass.
+   * - The README's first command was not on its first screen, and its use, results and files
+       were mixed.
+     - The first command is in the opening paragraphs; the Use section follows the block
+       diagram and shows one bench at one corner by hand, with where its deck, log and figures
+       land; the results keep the rows table and point to the datasheet for the rest.
+     - Reading of README.md.
+     - Done.
+   * - Netlists opened with comments that summarised the ports and held experiment histories.
+     - One short reason beside each device; the opening summaries are dropped; the histories
+       are in doc/failures.md (the larger Rb1 is its entry 25).
+     - Reading of netlist/; LVS of the drawn core and every row (the CI run), since only
+       comments changed.
+     - LVS matched and every row met in the CI run. Pass.

@@ -11,7 +11,14 @@ The core is drawn by a gdstk script, is clean in the kit's DRC, matches in LVS, 
 Magic-extracted netlist, with the wiring's resistance and capacitance, is what every bench
 simulates.
 
+To run what CI runs, type `make test` in the project's root, with the tools of section 2.1
+installed. It runs the unit tests first, then the sign-off of the macro and of the drawn core. One
+bench at one corner runs with `signoff sim signoff/nilda.toml sp --corner tt`, where any bench of
+signoff/nilda.toml may stand in place of sp.
+
 ## 1. Block diagram
+
+The diagram shows the macro `nilda` between its board parts and the sequencer that drives it.
 
 ```
  board                   | nilda (VDD, VSS)                                            | board
@@ -38,189 +45,49 @@ capacitance, so the layout is drawn for both: M1's gates contacted at both ends 
 fed from Cin over their whole length, RF nets on wide straps with via arrays, and the VDD and
 VSS pins on the north edge beside the coil returns.
 
-## 2. Results
+## 2. Use
 
-### 2.1 The specification's rows
+### 2.1 Tools
 
-The table below gives every locked row from `signoff run signoff/nilda.toml` in the CI run of 2026-12-24 15:06 UTC (`.ci/run` on a clean clone of commit f6ae735 with an empty HOME),
-which ended SIGNOFF PASS. The core is simulated as extracted by Magic with its wiring resistance
-and capacitance (`parasitics = "rc"`, as the lock sets it) in every bench. The wake and function
-rows also hold the kit's sg13g2 buffers of the sequencer, which have no layout, so the sign-off
-labels those two rows schematic; their core is the same extraction. Power is locked at tt alone,
-as the specification states it. The datasheet (doc/datasheet.md) gives more figures over the
-corners.
+The project needs ngspice 45 with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13,
+OpenVAF, OpenROAD and Yosys with OpenROAD-flow-scripts in $FLOW_HOME, KLayout with its Python,
+Magic, Netgen, the IHP kit and `signoff`. `signoff` is installed on the project's machines and is
+not part of this repository. It runs the benches at every corner, holds each figure to the
+locked limits, and its last line gives the verdict. Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN, PARTIAL, FAIL and ERROR are not. The environment must name KLayout's
+Python in PYTHON_EXE and the folder that holds ihp-sg13g2 in PDK_ROOT. `.ci/run`, `make gds` and
+`make layout-png` stop with a one-line message when either is not set.
 
-| row | limit | worst | corner | range over the five corners | source |
-|---|---|---|---|---|---|
-| function, wake bench gain at tt | >= 12 dB | 21.95 dB | tt | | extraction, kit buffers schematic |
-| function, every corner | >= 12 dB | 20.52 dB | ss_hot | 20.52 to 22.97 dB | extraction, kit buffers schematic |
-| gain, S21 at 2.45 GHz | >= 12 dB | 20.64 dB | ss_hot | 20.64 to 23.02 dB | extraction |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -10.80 dB | ss_hot | -13.34 to -10.80 dB | extraction |
-| stability, least mu 0.1 to 10 GHz | > 1 | 1.0069 | ss_hot | 1.0069 to 1.0074 | extraction |
-| replica loops, least phase margin, PRE low and high | >= 45 deg | 54.1 deg | ff_cold | 54.1 to 66.1 deg | extraction |
-| NF at 2.45 GHz | <= 4.5 dB | 1.57 dB | ss_hot | 0.96 to 1.57 dB | extraction |
-| wake-up to 1 dB of final | <= 1000 ns | 200.6 ns | ff_cold | 90.3 to 200.6 ns | extraction, kit buffers schematic |
-| wake-up, stretch | <= 300 ns | 200.6 ns | ff_cold | met | extraction, kit buffers schematic |
-| supply power enabled (tt) | <= 12 mW | 9.66 mW | tt | | extraction |
-| power-down current, VDD + IREF | <= 5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
-| gain, 10 mismatch samples (tt) | >= 12 dB | 21.48 dB | tt | 21.48 to 22.86 dB | extraction |
-| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.29 dB | tt | 1.20 to 1.29 dB | extraction |
-| model gain against the extraction | <= 0.5 dB | 0.007 dB | ff_cold | 0.005 to 0.007 dB | model and extraction |
-| IIP3 on the model, stretch | >= -10 dBm | -9.18 dBm | ff_cold | -9.18 to -7.17 dBm | model |
-| sequencer bench failures, unknowns (Icarus and d_cosim around the model) | 0, 0 | 0, 0 | | | Icarus, model |
-| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 11.13 ns | slow | | routed netlist |
-| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.10 ns | fast | | routed netlist |
-| sequencer detailed-route violations | 0 | 0 | | | routed layout |
+### 2.2 The whole CI
 
-`signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF
-PASS: zero DRC errors in the kit's decks, LVS matched, and core_gain 20.64 to 23.02 dB over the
-five corners. The planted faults are caught: the stage-1 replica left at its old finger width
-fails the power row (14.90 mW at tt), the VCAS header wired to ENH instead of ENB fails the
-power-down row (234.7 to 484.2 uA), the PRE counter slip fails the sequencer bench (150
-failures), a via left out of the replica cascode's gate fails LVS, and Cvb drawn at the far end
-of VCAS's route, 130 ohm from M2's gate, fails the S11 row (-7.05 to -6.76 dB), which LVS cannot
-see.
+`.ci/run` is what CI runs. It checks the tools and the two variables, installs the Python
+packages of requirements.txt in build/venv and calls `make test`. With the packages already
+installed, `make test` alone does the same: the unit tests, then `signoff run` whole on
+signoff/nilda.toml and on signoff/nilda_core.toml, with each run's minutes, then the list in
+signoff/pending. Each `signoff run` writes its report and every tool's log to
+build/signoff/NAME/ and takes minutes, so it is best started in the background.
 
-### 2.2 The wiring's cost
+### 2.3 One bench at one corner
 
-`make wiring` runs the sp and noise benches at tt on the lock's resistance-and-capacitance
-extraction and on a capacitance-only extraction of the same GDS (design/nilda_conly.toml, which
-holds no row and includes no locked file), run at commit f6ae735's layout:
+`signoff sim` runs one bench of a configuration by hand and prints every figure that the bench
+prints, with the rows it holds. It is not a sign-off, and its output says so. For example, the
+command below runs the S-parameter bench at tt on the extracted core, with its 10 mismatch
+samples (`--samples 0` leaves them out), into build/try.
 
-| figure at tt | RC (as signed off) | C only | RC - C | budget |
-|---|---|---|---|---|
-| S21 (dB) | 22.038 | 22.525 | -0.487 | 0.3 |
-| S11 (dB) | -12.154 | -12.429 | +0.275 | |
-| NF (dB) | 1.254 | 1.189 | +0.065 | 0.1 |
+```
+signoff sim signoff/nilda.toml sp --corner tt --out build/try
+```
 
-NF is within its budget. S21 is not after three recorded attempts (doc/failures.md, 23): what is
-left is spread over S1, D1, M1's bulk ties, VDD, X1 and D3, none over 0.12 dB alone, and it
-stands in signoff/pending. The drawn gate resistance that the layout script computes is 0.80 ohm
-for M1 (gates contacted at both ends) and 0.42 ohm for M3; in the extraction Cin reaches M1's
-gates through 0.62 ohm and M2's gate reaches Cvb through 0.64 ohm.
+In the folder that this run made, spec/sp/tt/ holds the deck as simulated (run.sp), the
+simulator's log (run.log), the post-processor's log (post.log) and the Touchstone files of the
+bench (wide.s2p and band.s2p), and each mismatch sample has a folder of its own beside it
+(spec/sp/tt_sample_1 and so on). spec/table.md gives the rows with their limits, worst figures
+and status, and spec/values.csv every figure at each corner and sample. The bias bench, which no
+row holds, runs the same way with `signoff sim signoff/nilda.toml bias --corner tt`.
 
-### 2.3 Bias and supply
+### 2.4 Make targets
 
-The supply bench of the same CI run gives each stage's current and the replicas' headroom at
-every corner (extraction). The budget is 5.0 and 2.5 mA within 15%, and a headroom VDD - X of
-at least the PMOS copy's vdss plus 50 mV, about 170 mV at ss_cold.
-
-| corner | stage 1 (mA) | stage 2 (mA) | bias incl. IREF (mA) | power (mW) | VDD - X1 (mV) | VDD - X3 (mV) | power-down (uA) |
-|---|---|---|---|---|---|---|---|
-| tt      | 5.14 | 2.65 | 0.26 | 9.66  | 444 | 422 | 0.011 |
-| ss_hot  | 4.85 | 2.41 | 0.24 | 8.55  | 377 | 357 | 0.023 |
-| ss_cold | 4.59 | 2.12 | 0.24 | 7.92  | 193 | 180 | 0.0001 |
-| ff_cold | 5.33 | 2.81 | 0.27 | 10.59 | 500 | 477 | 0.004 |
-| ff_hot  | 5.71 | 3.14 | 0.27 | 11.49 | 693 | 661 | 0.63 |
-
-The headroom holds at ss_cold. Stage 1 is within 15% of its budget at every corner (-8% to
-+14%); stage 2 is 26% high at ff_hot, where its replica runs 0.2 to 0.5 V below M3's drain
-voltage (three attempts in doc/failures.md, 10). The bias bench has no row, so CI does not run
-it; doc/crossings.md gives the replica currents and switch resistances at every corner from
-`make crossings` and `make ron` on the schematic of an earlier commit, as that page names.
-
-### 2.4 RF devices
-
-M1 carries the kit's RF model (rfmode=1), which sign-off simulates finger by finger on the
-extracted core. M2's gate is an AC ground, and on M3 the RF model moved S21 by 0.7 dB at tt, so
-both keep the plain model. M1 is 50 fingers of 6 um: the RF model costs about 1.2 s of CPU a
-finger for each 100 ns of the wake deck. The readings below were taken on the earlier core with
-a capacitance-only extraction (`signoff sim ... sp noise --corner tt`, 2026-12-24, commit
-2ea218a) and were not run again on the redrawn core.
-
-| M1 written and simulated as | S21 (dB) | worst S11 in band (dB) | NF (dB) |
-|---|---|---|---|
-| schematic, one instance, plain model (`pre_layout=1`) | 22.84 | -16.0 | 1.30 |
-| schematic, one instance, `rfmode=1` | 21.16 | -25.5 | 2.69 |
-| extraction, plain model (`pre_layout=0`) | 21.68 | -11.3 | 1.57 |
-| extraction, `rfmode=1` finger by finger | 22.62 | -15.8 | 1.45 |
-
-The one-instance RF reading is pessimistic, because the model adds about 40 ohm of gate
-resistance to each instance whatever its finger count.
-
-### 2.5 Wake-up
-
-The wake bench runs the whole macro with the sequencer in d_cosim and a -40 dBm tone. t = 0 is
-EN's 50% crossing, and the 200 ns PRE pulse follows it. The figures are from the same CI run
-(extraction; the kit buffers schematic). The release step is the settled gain less the gain in
-the 20 ns before PRE falls.
-
-| corner | t_wake (ns) | settled gain (dB) | release step (dB) |
-|---|---|---|---|
-| tt      | 199.7 | 21.95 | 0.73 |
-| ss_hot  |  90.3 | 20.52 | 0.47 |
-| ss_cold | 109.5 | 21.63 | 0.44 |
-| ff_cold | 200.6 | 22.97 | 0.99 |
-| ff_hot  | 200.4 | 21.99 | 0.85 |
-
-Both wake rows are met, but the 100 ns budget for a wake with the PRE pulse is not: at tt and the
-fast corners the gain stays 0.7 to 1.0 dB low while PRE is high, because the precharge switches
-now sit on the RF gates (doc/failures.md, 24), and t_wake is PRE's fall. The budget stands in
-signoff/pending. `make wake-nopre` (PRE held low) was run on the earlier core only (2026-12-24
-01:49 UTC, commit d6b1c2f, capacitance-only extraction: 150.1 ns at tt, 195.1 ns at ss_cold) and
-not on this one; each run takes about half an hour, which is why it stays out of CI.
-
-![wake-up at tt](doc/img/wake_tt.png)
-![S-parameters at tt](doc/img/sparams_tt.png)
-
-The plots are made by `make plots` (doc/plots.py) from the run folder of `make signoff`; the
-committed pictures are from the earlier capacitance-only sign-off run and were not redrawn.
-
-The sequencer's bench (`rtl/run_bench.sh`, the rtl rows) runs the Icarus testbench, then the
-sequencer in d_cosim through the same bridges and kit buffers driving the amplifier's Verilog-A
-model (meas/sequencer_bench.py, tt, 1.2 V). Six builds, pre_cycles/ready_cycles 8/40, 4/10,
-15/63, 0/12, 9/0 and 2/1, each see seven wake requests (bench/sequencer_counts.sp): one of 1.7 us,
-three shorter than the 8-cycle PRE pulse (40, 60 and 130 ns), one dropped after PRE and before
-READY (400 ns), and two of 1.2 us, 106 ns apart. At vddd/2 on the buffered pins EN must rise 2 to
-3 clocks after each request and PRE with it for pre_cycles clocks, READY ready_cycles clocks
-after EN, and all three must fall 2 to 3 clocks after the request ends, or with PRE if that is
-later; every edge within 1 ns after a clock edge (the pins follow it by 0.13 to 0.29 ns). With
-the default counts and a -40 dBm tone (bench/sequencer_gain.sp, wake time constant tau_slowest
-= 40 ns, typed in), READY must rise after the model's gain is within 1 dB of final. The typed-in
-tau no longer covers the slowest corner: on the redrawn core the model bench fits 48.9 ns at
-ss_cold (CI run of 15:06 UTC). Running this check on each corner's fitted card is review finding
-R11, still open. The gain gets there 88.8 ns after EN and READY 911 ns later. All
-622 checks pass; the PRE counter slip fails 49 of them here, besides 101 in Icarus. The whole
-bench takes 28 to 35 s of one core.
-
-### 2.6 Layout
-
-The core measures 274.2 by 168.0 um (45,643 um2 from LVS, coils out), with 1,385 fF of extracted
-wiring capacitance (the drawn core's sign-off in the same CI run). RFIN is on the west edge with
-Cin beside it, RFOUT on the east edge, and the coil ports S1, D1 and D3 and the VDD pin on
-TopMetal2 along the north edge, over a TopMetal1 VSS bus that carries the VSS pin. Cvb covers M2
-and the replicas. The bias and power-down rows run along the south edge with their pins at the
-south-west corner. The replicas sit beside their stage devices with a dummy finger each side,
-M1 has substrate ties on both sides, the PMOS copies are interdigitated with end dummies, and a
-VSS ring of substrate ties surrounds the core.
-
-![layout of nilda_core](doc/img/nilda_core_layout.png)
-
-### 2.7 Run time
-
-CI runs both configurations whole. `make test` prints the minutes of each run, one ngspice thread
-a run, from its start to the last write of its log. In the CI run of 2026-12-24 15:06 UTC (`.ci/run` on a clean clone of commit f6ae735 with an empty HOME) the wake bench took 11.9
-to 12.5 minutes a corner (KLU in the transient decks), the model bench 2.7 to 3.0, the flow 1.1
-on two threads, the rtl bench 0.4 and every other bench under 1.8 a corner, mismatch samples
-included: 88.2 run-minutes in all. 242 unit tests passed, both runs ended SIGNOFF PASS, and the
-whole of `.ci/run` took 1,084 s. The commits after f6ae735 change only documents, comments and an unused import; the GDS is byte-identical.
-
-## 3. Sign-off
-
-`signoff` is a tool the project needs; it is installed on the project's machines and is not part of
-this repository. It runs the benches at every corner and holds each figure to the locked limits in
-signoff/nilda.limits.toml (the macro, kind models, with the extracted core through its layout key)
-and signoff/nilda_core.limits.toml (the drawn core, kind analog, with DRC, LVS and extraction).
-Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet
-stand in signoff/pending, which CI prints. Every locked row is now met, and both runs end SIGNOFF
-PASS. The list holds, under keys of the project's own that hold no check of the sign-off: the
-on-chip Lg, which is later work; the own script for LU.b and the wide-metal spacing rules, which
-is not written because the sign-off's DRC runs the kit's deck that holds exactly those rules;
-and two budgets that are missed, the wiring's cost in S21 and the wake time with the PRE pulse.
-
-## 4. Use
-
-The commands are listed below.
+The Makefile's targets are listed below.
 
 | command | what it does |
 |---|---|
@@ -237,22 +104,89 @@ The commands are listed below.
 | `make plots`, `make layout-png` | the datasheet's curves and layout picture |
 | `make tables` | regenerates the sizing tables in size/tables |
 
-`.ci/run` installs the Python packages in build/venv and calls `make test`. It needs ngspice 45
-with the XSPICE code models and Icarus's ivlng, Icarus Verilog 13, OpenVAF, OpenROAD and Yosys
-with OpenROAD-flow-scripts in $FLOW_HOME, KLayout with its Python ($PYTHON_EXE), Magic, Netgen,
-the IHP kit in $PDK_ROOT and `signoff`.
+## 3. Results
+
+### 3.1 The specification's rows
+
+The table below gives every locked row, and the project's own rows marked as such, from `signoff run signoff/nilda.toml` in the CI run of
+2026-12-24 22:30 UTC (`.ci/run` on a clean clone of commit 2a1e0e2 with an empty HOME), which
+ended SIGNOFF PASS. The core is simulated as extracted by Magic with its wiring resistance and
+capacitance (`parasitics = "rc"`, as the lock sets it) in every bench. Power is locked at tt
+alone, as the specification states it. The source column names the netlist that the sign-off
+simulated. The wake bench, which gives the function and wake-up rows, also holds the kit's
+sg13g2 buffers of the sequencer, and as these have no layout the sign-off labels those rows
+schematic, although the core in them is the same extraction.
+
+| row | limit | worst | corner | range over the five corners | source |
+|---|---|---|---|---|---|
+| function, wake bench gain at tt | >= 12 dB | 21.95 dB | tt | | extraction, kit buffers schematic |
+| function, every corner | >= 12 dB | 20.52 dB | ss_hot | 20.52 to 22.97 dB | extraction, kit buffers schematic |
+| gain, S21 at 2.45 GHz | >= 12 dB | 20.64 dB | ss_hot | 20.64 to 23.02 dB | extraction |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -10.80 dB | ss_hot | -13.34 to -10.80 dB | extraction |
+| stability, least mu 0.1 to 10 GHz | > 1 | 1.0069 | ss_hot | 1.0069 to 1.0074 | extraction |
+| replica loops, least phase margin, PRE low and high | >= 45 deg | 54.1 deg | ff_cold | 54.1 to 66.1 deg | extraction |
+| NF at 2.45 GHz | <= 4.5 dB | 1.57 dB | ss_hot | 0.96 to 1.57 dB | extraction |
+| wake-up to 1 dB of final | <= 1000 ns | 200.6 ns | ff_cold | 90.3 to 200.6 ns | extraction, kit buffers schematic |
+| wake-up, stretch | <= 300 ns | 200.6 ns | ff_cold | met | extraction, kit buffers schematic |
+| supply power enabled (tt) | <= 12 mW | 9.66 mW | tt | | extraction |
+| power-down current, VDD + IREF | <= 5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
+| gain, 10 mismatch samples (tt) | >= 12 dB | 21.48 dB | tt | 21.48 to 22.86 dB | extraction |
+| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.29 dB | tt | 1.20 to 1.29 dB | extraction |
+| model gain against the extraction's transient gain at -40 dBm | <= 0.5 dB | 0.038 dB | ss_cold | 0.010 to 0.038 dB | model and extraction |
+| IIP3 on the model, stretch | >= -10 dBm | -9.18 dBm | ff_cold | -9.18 to -7.17 dBm | model |
+| sequencer bench failures, unknowns (Icarus and d_cosim around the model) | 0, 0 | 0, 0 | | | Icarus, model |
+| sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 11.13 ns | slow | | routed netlist |
+| sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.10 ns | fast | | routed netlist |
+| sequencer detailed-route violations | 0 | 0 | | | routed layout |
+| project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 891.5 ns | ss_cold | 891.5 to 960.9 ns | model |
+| project row: READY bench failures around the fitted model | 0 | 0 | | every corner | model |
+
+`signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF
+PASS: zero DRC errors in the kit's decks, LVS matched, and core_gain 20.64 to 23.02 dB over the
+five corners. The planted faults are caught: the stage-1 replica left at its old finger width
+fails the power row (14.90 mW at tt), the VCAS header wired to ENH instead of ENB fails the
+power-down row (234.7 to 484.2 uA), the PRE counter slip fails the sequencer bench (149
+failures), a via left out of the replica cascode's gate fails LVS, and Cvb drawn at the far end
+of VCAS's route, 130 ohm from M2's gate, fails the S11 row (-7.05 to -6.76 dB), which LVS cannot
+see.
+
+### 3.2 The datasheet
+
+The datasheet (doc/datasheet.md) gives the rest of the figures, each with its run and source. It
+holds the RF, supply, replica headroom, wake-up, loop and mismatch figures at every corner
+(section 5), the wiring's cost against a capacitance-only extraction (5.5), the RF model of M1
+(5.6), the typical curves (6), the sequencer and its bench (7 and 9), the behavioural model (8),
+the layout (10), what is not met (12) and the run time of CI (13).
+
+The bias bench (bench/bias.sp with meas/bias_post.py) has no row of the specification, so
+`signoff run`, and with it CI, never runs it. Its settling figures are quoted in doc/crossings.md
+(section 3) only, from `make crossings` on the schematic, run 2026-12-24 01:14 UTC at commit
+c86e77c.
+
+## 4. Sign-off
+
+The sign-off holds each figure to the locked limits in signoff/nilda.limits.toml (the macro, kind
+models, with the extracted core through its layout key) and signoff/nilda_core.limits.toml (the
+drawn core, kind analog, with DRC, LVS and extraction). Rows and parts not met or not built yet
+stand in signoff/pending, which CI prints. Every locked row is now met, and both runs end SIGNOFF
+PASS. The list holds, under keys of the project's own that hold no check of the sign-off: the
+on-chip Lg, which is later work; the own script for LU.b and the wide-metal spacing rules, which
+is not written because the sign-off's DRC runs the kit's deck that holds exactly those rules;
+and two budgets that are missed, the wiring's cost in S21 and the wake time with the PRE pulse.
 
 ## 5. Files
+
+The folders of the repository hold the following.
 
 | folder | contents |
 |---|---|
 | netlist/ | one block a file: bias, stage1, tank, stage2, pd, core, spiral, top |
 | bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; board parts; the sequencer's d_cosim driver and its decks around the model |
-| model/ | the Verilog-A model, the model bench that fits it at each corner, and its long curves |
+| model/ | the Verilog-A model, the model bench that fits it at each corner and times READY against it, the sequencer's d_cosim bench around it, and its long curves |
 | flow/ | the sequencer's ORFS configuration, SDC and flow script |
 | layout/ | the gdstk script of the core, its KLayout PCell helper and its plot |
 | rtl/ | the wake sequencer, its clock gate, its self-checking testbench and the script that runs it with the d_cosim bench |
-| meas/ | measurement code used by the benches' post scripts, the sequencer's d_cosim bench, and the run-time table |
+| meas/ | measurement code used by the benches' post scripts, and the run-time table |
 | size/ | gm/ID, fT, Cgs and leakage tables, the coil one-port table, first sizes and Friis budget |
 | design/ | the design-time configurations: the crossings, the schematic-only benches and the model curves |
 | tests/ | unit tests, test cases and planted faults |

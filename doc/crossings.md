@@ -66,7 +66,10 @@ The highest power at a crossing is 11.93 mW at ff_hot_wcs, where no row applies.
 
 The bias bench measures each node's settling to within 2 mV of its final value, from EN's rising
 edge, with the 200 ns PRE pulse. The loops bench breaks each replica loop at its follower's gate.
-The figures below are from `make crossings` (build/crossings.txt, schematic).
+The figures below are from `make crossings` (build/crossings.txt, schematic), run 2026-12-24
+01:14 UTC at commit c86e77c. The bias bench has no row of the specification, so `signoff run`,
+and with it CI, never runs it. Its settling times and the G1 and G3 errors at PRE's fall below
+come from this run alone, and no run of it on the extracted core is recorded.
 
 | corner | VCAS (ns) | VG1 (ns) | G1 (ns) | VG3 (ns) | G3 (ns) | loop 1 PM (deg) | loop 1 DC gain (dB) | loop 1 UGF (MHz) | loop 3 PM (deg) | loop 3 DC gain (dB) | loop 3 UGF (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

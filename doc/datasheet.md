@@ -15,11 +15,13 @@ Every figure below names its run and its source. "Extraction" is the Magic-extra
 its wiring resistance and capacitance (as the locked limits set it), with the coils' pi model and
 the 150 fF pad estimate in the top cell; "model" is the Verilog-A model of section 8;
 "schematic" is the hand-written netlist. The sign-off run is `signoff run signoff/nilda.toml`
-inside the CI run of 2026-12-24 15:06 UTC (`.ci/run` on a clean clone of commit f6ae735), which
-ended SIGNOFF PASS; sections 1, 5, 8's per-corner model figures where marked, and 10 are from it.
+inside the CI run of 2026-12-24 22:30 UTC (`.ci/run` on a clean clone of commit 2a1e0e2), which
+ended SIGNOFF PASS; sections 1, 5 (but for 5.5 and 5.6, which name their runs), 8's per-corner
+model figures where marked, 10 and 13 are from it.
 Figures marked "earlier core" are from the capacitance-only sign-off of commit 5fd6786 (03:40 UTC)
 or the runs named beside them, on the core before it was redrawn for its wiring resistance, and
-were not run again: the two-tone table, the curves of section 6 and the PRE-held-low wake.
+were not run again: the two-tone table, the M1 model table of section 5.6, the curves of section 6
+and the PRE-held-low wake.
 
 ## 2. Block diagram
 
@@ -103,8 +105,8 @@ two third-order products gives the IIP3 below, on the extraction and on the mode
 
 At tt the wiring's resistance costs 0.49 dB of S21 and 0.065 dB of NF against a capacitance-only
 extraction of the same layout (`make wiring`, commit f6ae735's layout: 22.04 against 22.53 dB,
-1.254 against 1.189 dB), against budgets of 0.3 and 0.1 dB; the S21 budget is listed as not met
-in section 12.
+1.254 against 1.189 dB), against budgets of 0.3 and 0.1 dB. Section 5.5 gives the comparison,
+and the S21 budget is listed as not met in section 12.
 
 ### 5.2 Supply and bias
 
@@ -118,10 +120,21 @@ enabled with no signal, VDD and the IREF pin together; power-down current is fro
 | stage 2 current | 2.65 | 2.41 | 2.12 | 2.81 | 3.14 | mA | |
 | bias branch, IREF included | 0.26 | 0.24 | 0.24 | 0.27 | 0.27 | mA | |
 | power-down current | 0.011 | 0.023 | 0.0001 | 0.004 | 0.63 | uA | <= 5 |
+| replica headroom, VDD - X1 | 444 | 377 | 193 | 500 | 693 | mV | |
+| replica headroom, VDD - X3 | 422 | 357 | 180 | 477 | 661 | mV | |
 
 The stage currents are held by replicas of M1 and M3: stage 1 draws -8% to +14% of its 5.0 mA
-budget and stage 2 -15% to +26% of its 2.5 mA. The sequencer's own VDDD current is not part of
-the power-down figure (section 9).
+budget and stage 2 -15% to +26% of its 2.5 mA. Against the design budget of 5.0 and 2.5 mA
+within 15%, stage 2 is 26% high at ff_hot, where its replica runs 0.2 to 0.5 V below M3's drain
+voltage (three attempts in doc/failures.md, 10). The replicas' headroom VDD - X must be at least the PMOS
+copy's vdss plus 50 mV, about 170 mV at ss_cold, and it holds there. The sequencer's own VDDD
+current is not part of the power-down figure (section 9).
+
+The bias bench (bench/bias.sp with meas/bias_post.py), which measures each bias node's settling
+after EN, has no row of the specification, so `signoff run`, and with it CI, never runs it. Its
+figures, and the replica currents and switch resistances of the ron bench, are in
+doc/crossings.md, from `make crossings` and `make ron` on the schematic of earlier commits, as
+that page names.
 
 ### 5.3 Wake-up
 
@@ -134,12 +147,15 @@ from within 1 dB of its settled value. The release step is the settled gain less
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|---|
 | t_wake, 200 ns PRE pulse | 199.7 | 90.3 | 109.5 | 200.6 | 200.4 | ns | <= 1000, stretch <= 300 |
+| settled gain, -40 dBm tone | 21.95 | 20.52 | 21.63 | 22.97 | 21.99 | dB | >= 12 |
 | release step at PRE's fall | 0.73 | 0.47 | 0.44 | 0.99 | 0.85 | dB | |
 
 At tt and the fast corners the gain stays 0.7 to 1.0 dB low while PRE is high, because the
 precharge switches sit on the RF gates, so t_wake is PRE's fall; the 100 ns design budget is not
 met there (section 12). With a sequencer that never pulses PRE (`make wake-nopre`, earlier core,
-2026-12-24 01:49 UTC) the macro woke in 150.1 ns at tt and 195.1 ns at ss_cold.
+2026-12-24 01:49 UTC, commit d6b1c2f, capacitance-only extraction) the macro woke in 150.1 ns at
+tt and 195.1 ns at ss_cold. It was not run on the redrawn core. Each such run takes about half an
+hour, which is why it stays out of CI.
 
 ### 5.4 Bias loops and mismatch
 
@@ -156,12 +172,51 @@ the whole macro, with PRE low and with PRE high (loops bench of the sign-off run
 Over 10 fixed-seed mismatch samples at tt (sign-off run, extraction) S21 is 21.48 to 22.86 dB and
 the noise figure 1.20 to 1.29 dB.
 
+### 5.5 The wiring's cost
+
+`make wiring` runs the sp and noise benches at tt on the lock's resistance-and-capacitance
+extraction and on a capacitance-only extraction of the same GDS (design/nilda_conly.toml, which
+holds no row and includes no locked file), run at commit f6ae735's layout. The table below
+compares the two.
+
+| figure at tt | RC (as signed off) | C only | RC - C | budget |
+|---|---|---|---|---|
+| S21 (dB) | 22.038 | 22.525 | -0.487 | 0.3 |
+| S11 (dB) | -12.154 | -12.429 | +0.275 | |
+| NF (dB) | 1.254 | 1.189 | +0.065 | 0.1 |
+
+NF is within its budget. S21 is not after three recorded attempts (doc/failures.md, 23): what is
+left is spread over S1, D1, M1's bulk ties, VDD, X1 and D3, none over 0.12 dB alone, and it
+stands in signoff/pending. The drawn gate resistance that the layout script computes is 0.80 ohm
+for M1 (gates contacted at both ends) and 0.42 ohm for M3. In the extraction Cin reaches M1's
+gates through 0.62 ohm and M2's gate reaches Cvb through 0.64 ohm.
+
+### 5.6 RF model of M1
+
+M1 carries the kit's RF model (rfmode=1), which sign-off simulates finger by finger on the
+extracted core. M2's gate is an AC ground, and on M3 the RF model moved S21 by 0.7 dB at tt, so
+both keep the plain model. M1 is 50 fingers of 6 um, and the RF model costs about 1.2 s of CPU a
+finger for each 100 ns of the wake deck. The readings below were taken on the earlier core with
+a capacitance-only extraction (`signoff sim ... sp noise --corner tt`, 2026-12-24, commit
+2ea218a) and were not run again on the redrawn core.
+
+| M1 written and simulated as | S21 (dB) | worst S11 in band (dB) | NF (dB) |
+|---|---|---|---|
+| schematic, one instance, plain model (`pre_layout=1`) | 22.84 | -16.0 | 1.30 |
+| schematic, one instance, `rfmode=1` | 21.16 | -25.5 | 2.69 |
+| extraction, plain model (`pre_layout=0`) | 21.68 | -11.3 | 1.57 |
+| extraction, `rfmode=1` finger by finger | 22.62 | -15.8 | 1.45 |
+
+The one-instance RF reading is pessimistic, because the model adds about 40 ohm of gate
+resistance to each instance whatever its finger count.
+
 ## 6. Typical curves
 
 The curves are made by `make plots` (doc/plots.py) from the sign-off run's folder and the run of
-`make model-curves`, at tt.
+`make model-curves`, at tt. The committed S-parameter and wake pictures are from the earlier
+core's capacitance-only sign-off run and were not redrawn on the redrawn core.
 
-S-parameters of the extracted macro on its board (sign-off run, extraction):
+S-parameters of the extracted macro on its board (earlier core's sign-off run, extraction):
 
 ![S-parameters at tt](img/sparams_tt.png)
 
@@ -169,7 +224,8 @@ Gain and noise figure over 2.3 to 2.6 GHz, extraction against the model (`make m
 
 ![gain and NF at tt](img/band_tt.png)
 
-Wake-up with a -40 dBm tone (sign-off run, extraction with the kit buffers as schematic):
+Wake-up with a -40 dBm tone (earlier core's sign-off run, extraction with the kit buffers as
+schematic):
 
 ![wake-up at tt](img/wake_tt.png)
 
@@ -181,11 +237,12 @@ Compression at 2.45 GHz, extraction against the model (`make model-curves`):
 
 With EN low, the power-down network pulls G1, G3, VG1, VG3, VCAS and the mirror's input to VSS and
 opens the IREF transmission gate, so the macro draws only leakage from VDD and IREF. When EN rises,
-the VCAS header turns on within 3 ns and the mirror starts. PRE, high for the first 200 ns, lets
-the replica followers charge Cin and Cc through 3 kohm from the bias nodes; no switch loads the RF
-gates, so the gain is within 1 dB of final while PRE is still high, and PRE's fall moves it by
-less than 0.01 dB. A sequencer that never pulses PRE still leaves a working amplifier, only slower
-(section 5.3).
+the VCAS header turns on within 3 ns and the mirror starts. PRE, high for the first 200 ns, closes
+transmission gates (L 0.5 um, 2.4 kohm on at tt) that with a 1 kohm resistor each tie G1 to VG1
+and G3 to VG3, so Cin and Cc charge from the replica followers much faster than through the bias
+resistors. The switches load the RF gates while PRE is high, so the gain stays 0.44 to 0.99 dB
+low until PRE falls, and t_wake is 90 to 201 ns with the 200 ns pulse (section 5.3). A sequencer
+that never pulses PRE still leaves a working amplifier, only slower.
 
 The sequencer `nilda_seq` synchronises the asynchronous wake request with two flops, then raises
 EN and PRE on one clock edge, drops PRE after pre_cycles clocks and raises READY after
@@ -206,7 +263,7 @@ The two counts are static register fields of the radio, with the defaults below.
 
 | field | bits | default | at 40 MHz | note |
 |---|---|---|---|---|
-| pre_cycles | 4 | 8 | 200 ns | t_wake is 38 to 77 ns with this pulse |
+| pre_cycles | 4 | 8 | 200 ns | t_wake is 90 to 201 ns with this pulse (section 5.3) |
 | ready_cycles | 6 | 40 | 1000 ns | the wake-up row's limit; READY follows the 1 dB point |
 
 The timing below was measured on the buffered pins at vddd/2 in the sequencer's d_cosim bench
@@ -219,6 +276,37 @@ around the model (rtl bench of the sign-off run, tt, 1.2 V).
 | EN rising to READY rising | ready_cycles clocks | |
 | wake falling to EN, PRE and READY falling | 2 to 3 clocks, or with PRE's end if later | |
 | clock edge to pin edge | 0.13 to 0.29 ns | |
+
+The sequencer's bench (`rtl/run_bench.sh`, the rtl rows) runs the Icarus testbench, then the
+sequencer in d_cosim through the same bridges and kit buffers driving the amplifier's Verilog-A
+model on its tt defaults (model/sequencer_bench.py, 1.2 V). Six builds, pre_cycles/ready_cycles
+8/40, 4/10, 15/63, 0/12, 9/0 and 2/1, each see seven wake requests (bench/sequencer_counts.sp): one
+of 1.7 us, three shorter than the 8-cycle PRE pulse (40, 60 and 130 ns), one dropped after PRE and
+before READY (400 ns), and two of 1.2 us, 106 ns apart. At vddd/2 on the buffered pins EN must
+rise 2 to 3 clocks after each request and PRE with it for pre_cycles clocks, READY ready_cycles
+clocks after EN, and all three must fall 2 to 3 clocks after the request ends, or with PRE if
+that is later; every edge within 1 ns after a clock edge (the pins follow it by 0.13 to 0.29 ns).
+In the CI run of 2026-12-24 22:30 UTC (`.ci/run` on a clean clone of commit 2a1e0e2) the Icarus
+testbench reported no failed check and no unknown output after reset, and the d_cosim bench made
+605 checks (100, 105, 90, 70, 120 and 120 over the six builds), none failed and none unknown.
+
+READY against the gain runs in the model bench at every corner, on the card that bench has just
+fitted there and with that corner's VDDD, temperature and kit buffers (bench/sequencer_gain.sp):
+the default build, one 1.2 us wake request and a -40 dBm tone. READY must rise after the model's
+gain is within 1 dB of final; the bench prints the pin checks, their failures and the margin from
+the 1 dB point to READY (project rows ready_after_gain, margin above 0, and ready_bench, no
+failures). The model's gain settles in one RC state, so it does not hold the gain low while PRE is
+high as the extraction does (section 5.3); READY at 1000 ns still follows the extraction's slowest
+t_wake of 201 ns by about 800 ns.
+
+In the same CI run (model bench, the corner's fitted card, READY at 1000 ns after EN):
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
+|---|---|---|---|---|---|---|---|
+| fitted tau | 24.0 | 38.7 | 48.9 | 17.7 | 17.6 | ns | |
+| model gain within 1 dB of final, after EN | 53.4 | 85.9 | 108.4 | 39.4 | 39.0 | ns | |
+| margin from there to READY | 946.6 | 914.0 | 891.5 | 960.5 | 960.9 | ns | > 0 |
+| pin checks, failed | 17, 0 | 17, 0 | 17, 0 | 17, 0 | 17, 0 | | 0 failed |
 
 ## 8. Behavioural model
 
@@ -234,43 +322,56 @@ extracted macro at each corner: gain from .sp and noise figure from .noise at 2.
 eight-level single-tone transient (-40 to -12 dBm, 10 ns a level) is 1 dB compressed, tau from a
 baseband transient without a tone (the time the supply current takes to come within 10.9% of its
 step, over 2.216), and the two currents from the same run. The parameters below are from the model
-bench at 2026-12-24 04:20 UTC (`signoff sim signoff/nilda.toml model`, the code of commit 67f2ad3).
+bench in the CI run of 2026-12-24 22:30 UTC (`.ci/run` on a clean clone of commit 2a1e0e2), each corner's card in
+build/signoff/nilda/spec/model/CORNER/model/nilda_model.inc.
 
 | corner | gain_db (dB) | a3 (1/V2) | nf_db (dB) | tau (ns) | idd_on (mA) | idd_pd (nA) |
 |---|---|---|---|---|---|---|
-| tt      | 22.62 | 1276 | 1.449 | 25.1 | 8.17 | 9.6 |
-| ss_hot  | 21.43 |  918 | 1.731 | 32.4 | 7.65 | 19.3 |
-| ss_cold | 22.61 | 1173 | 1.136 | 38.4 | 7.14 | 0.11 |
-| ff_cold | 23.49 | 1729 | 1.155 | 20.5 | 8.56 | 3.9 |
-| ff_hot  | 22.45 | 1380 | 1.729 | 18.7 | 9.25 | 567 |
+| tt      | 22.04 | 1065 | 1.254 | 24.0 | 8.00 | 9.5 |
+| ss_hot  | 20.64 |  737 | 1.569 | 38.7 | 7.46 | 18.9 |
+| ss_cold | 21.76 |  898 | 1.008 | 48.9 | 6.90 | 0.11 |
+| ff_cold | 23.02 | 1526 | 0.957 | 17.7 | 8.36 | 3.8 |
+| ff_hot  | 22.04 | 1236 | 1.465 | 17.6 | 9.07 | 567 |
 
 The same bench then runs the model at that corner through the sp and noise decks, a wake deck with
-a -40 dBm tone and a two-tone deck (-30 dBm a tone at 2.44 and 2.46 GHz), and compares it with the
-extraction in the table below. The gain error is the worse of the model's S21 and its settled
-transient gain, each against the extraction's S21; the limit is 0.5 dB. The wake times of the
-extraction are from the sign-off run's wake bench.
+a -40 dBm tone, the compression deck and a two-tone deck (-30 dBm a tone at 2.44 and 2.46 GHz),
+and holds it to a transistor figure that set none of its parameters: the extraction's gain at the
+lowest level of the compression transient (-40 dBm, settled part of its 10 ns level). The gain
+error is the worst of the model's S21, its settled wake gain and its own gain at that level, each
+against that figure; the limit is 0.5 dB. The fitted gain_db is from the extraction's S21, so
+where the two transistor figures part, the row reads their difference. The extraction's wake
+times are from the sign-off run's wake bench.
 
-| corner | gain error (dB) | model IIP3 (dBm) | extraction P1dB (dBm) | model t_wake (ns) | extraction t_wake (ns) |
-|---|---|---|---|---|---|
-| tt      | 0.006 | -8.59 | -18.13 | 55.8 | 49.9 |
-| ss_hot  | 0.005 | -7.74 | -17.30 | 71.9 | 63.4 |
-| ss_cold | 0.006 | -8.22 | -17.78 | 85.2 | 77.2 |
-| ff_cold | 0.007 | -9.49 | -19.02 | 45.6 | 41.3 |
-| ff_hot  | 0.007 | -9.02 | -18.56 | 41.5 | 37.8 |
+From the same run (gains in dB at 2.45 GHz; "level" is the settled part of the -40 dBm level of
+the compression transient):
+
+| corner | extraction, level | model S21 | model wake | model level | gain error | model IIP3 (dBm) | extraction P1dB (dBm) | model t_wake (ns) | extraction t_wake (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt      | 22.016 | 22.039 | 22.033 | 22.033 | 0.023 | -8.08 | -17.64 | 53.4 | 199.7 |
+| ss_hot  | 20.604 | 20.638 | 20.634 | 20.634 | 0.035 | -7.17 | -16.74 | 85.9 | 90.3 |
+| ss_cold | 21.719 | 21.757 | 21.752 | 21.752 | 0.038 | -7.47 | -17.04 | 108.4 | 109.5 |
+| ff_cold | 23.007 | 23.022 | 23.015 | 23.015 | 0.015 | -9.18 | -18.71 | 39.4 | 200.6 |
+| ff_hot  | 22.026 | 22.036 | 22.030 | 22.029 | 0.010 | -8.75 | -18.29 | 39.0 | 200.4 |
+
+The error is largest where the model's S21, fitted on the extraction's .sp run, stands above the
+extraction's own transient gain: 0.015 to 0.038 dB over the corners, well inside the limit.
 
 The model's IIP3 meets the specification's stretch figure of -10 dBm at every corner. It follows
 from a cubic that matches the transistors' 1 dB compression point, so it lies between the
 extraction's two-tone figures at low drive (-5.5 to -6.1 dBm) and at -25 dBm a tone (-9.8 dBm)
 of section 5.1. Its compression follows the extraction within 0.83 dB from -40 to -6 dBm, and
-its P1dB at tt is -18.14 dBm against -18.09 dBm (`make model-curves`). The model's wake-up is 8 to 12% slower than the extraction's, because one RC
-state stands for a dead time of about 30 ns followed by a steep rise. The model's gain and noise
-figure do not depend on frequency: over 2.3 to 2.6 GHz the extraction's S21 falls up to 0.67 dB
-below the model's and its noise figure stays within 0.08 dB of it (`make model-curves`, tt).
+its P1dB at tt is -18.14 dBm against -18.09 dBm (`make model-curves` of 2026-12-24 04:17 UTC on
+the earlier core, not rerun on the redrawn core). The model's wake-up
+follows one RC state and does not hold the gain low while PRE is high, so at tt and the fast
+corners it reaches the 1 dB point well before the extraction, which waits for PRE's fall
+(section 5.3); a radio timing READY on the model must keep the 200 ns pulse in mind. The model's
+gain and noise figure do not depend on frequency: over 2.3 to 2.6 GHz the extraction's S21 falls up to 0.67 dB
+below the model's and its noise figure stays within 0.08 dB of it (same run, tt).
 
 The model is used as below, with the card of the corner wanted.
 
 ```
-.model nilda_model nilda gain_db=22.62 a3=1276 nf_db=1.449 tau=25.1n idd_on=8.17m idd_pd=9.6n
+.model nilda_model nilda gain_db=22.04 a3=1065 nf_db=1.254 tau=24.0n idd_on=8.00m idd_pd=9.5n
 Nlna    rfin  rfout  en  vdd  0  nilda_model
 .control
 pre_osdi nilda.osdi
@@ -309,11 +410,13 @@ The core measures 274.2 by 168.0 um, 45,643 um2 by the sign-off of the drawn cor
 run (coils and pad not included), with 1,385 fF of extracted wiring capacitance. RFIN is on the
 west edge with Cin beside it, RFOUT on the east edge, the coil ports S1, D1 and D3 and the VDD
 pin on TopMetal2 along the north edge over a TopMetal1 VSS bus that carries the VSS pin, and the
-bias and power-down rows along the south edge. Cvb (3.4 pF, VCAS's bypass) covers M2 and the
-replicas. The replicas sit beside their stage devices with a dummy finger each side, M1 has
-substrate ties on both sides, and a ring of substrate ties surrounds the core.
+bias and power-down rows along the south edge with their pins at the south-west corner. Cvb
+(3.4 pF, VCAS's bypass) covers M2 and the replicas. The replicas sit beside their stage devices
+with a dummy finger each side, M1 has substrate ties on both sides, the PMOS copies are
+interdigitated with end dummies, and a VSS ring of substrate ties surrounds the core.
 `signoff run signoff/nilda_core.toml` passes the kit's DRC with zero errors and matches in LVS.
-The picture below is drawn by `make layout-png` from the GDS of commit f6ae735.
+The picture below is drawn by `make layout-png` from the GDS of commit f6ae735, byte-identical
+to the GDS that `make gds` writes at commit 2a1e0e2 (md5 compared on both, 2026-12-24).
 
 ![layout of nilda_core](img/nilda_core_layout.png)
 
@@ -349,3 +452,14 @@ The items below stand in signoff/pending or are budgets of the design that were 
 - The specification asks for an own script that measures the kit's LU.b and wide-metal spacing
   rules. It is not written, because the sign-off's DRC runs the kit's deck, which holds exactly
   those rules, and the project writes no check that its sign-off makes.
+
+## 13. Run time
+
+CI runs both configurations whole. `make test` prints the minutes of each run, one ngspice thread
+a run, from its start to the last write of its log. In the CI run of 2026-12-24 22:30 UTC
+(`.ci/run` on a clean clone of commit 2a1e0e2 with an empty HOME) the wake bench took 10.4 to
+11.1 minutes a corner (KLU in the transient decks), the model bench 2.6 to 2.8, the flow 1.0 on
+two threads, the rtl bench 0.2 and every other bench 2.2 or less a corner, mismatch samples
+included: 80.1 run-minutes for the macro and 0.7 for the drawn core. 257 unit tests passed, both
+runs ended SIGNOFF PASS, and the whole of `.ci/run` took 934 s. The commits after 2a1e0e2 change
+only documents.
