@@ -25,6 +25,7 @@ XRsr    Z1     VSS    VSS  rppd  w=4u  l=2.3u
 * That keeps X1 inside the PMOS copy's compliance; at ff_hot M2r may enter
 * triode, which still leaves M1r's VDS near M1's.
 XMF1    VF     FG1    VG1  VSS  sg13_lv_nmos  w=160u l=2u   ng=16
+* MS1: the follower's 2 uA sink, W/L 1/24 of MNr's on its 50 uA
 XMS1    VG1    IREFIN VSS  VSS  sg13_lv_nmos  w=0.5u l=3u   ng=1
 * Cx1: dominant pole of the loop
 XCx1    X1     VSS    cap_cmim  w=18u  l=18u

@@ -18,7 +18,7 @@ XMcp    IREF   ENB    IREFIN VDD  sg13_lv_pmos  w=8u   l=0.5u  ng=1
 * Mh: Ron about 100 ohm into Cvb's 3.4 pF, VCAS up within 3 ns of EN
 XMh     VCAS   ENB    VDD  VDD  sg13_lv_pmos  w=20u  l=0.13u  ng=4
 
-* pull-downs, on only in power-down
+* pull-downs, on only in power-down; 1 um each, as each only holds a node
 XMdg1   G1     ENB    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMdg3   G3     ENB    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMdv1   VG1    ENB    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1

@@ -253,6 +253,8 @@ ss_cold 0.31 %). bench/sequencer_gain.sp wrote its record at a 20 ps step, 20 po
 the 2.45 GHz tone; linear interpolation between those points reads the tone's peaks low, and
 by more where the solver had taken its own steps coarser than 20 ps, so the envelope of an ideal
 source looked uneven. The 20 ps step had been compared with a 10 ps run at tt only. The deck now
-records at 10 ps (41 points a period). On a copy of the fixed deck the model bench at ff_hot
-(`signoff sim signoff/nilda.toml model --corner ff_hot`) read the source envelope within 0.11 %
-of its median and READY 960.9 ns after the gain, met.
+records at 10 ps (41 points a period), as the wake and model wake decks already did. On a copy
+of the fixed deck the model bench at ff_hot (`signoff sim signoff/nilda.toml model --corner
+ff_hot`) read the source envelope within 0.11 % of its median and READY 960.9 ns after the
+gain, met. The wake bench's records of the CI run of 2a1e0e2, at 10 ps, read the source within
+0.09 % at every corner.
