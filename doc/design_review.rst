@@ -389,7 +389,7 @@ The lesser observations of the third round were taken in as follows.
        and stop with a one-line message naming the variable; the flow gets a temporary folder
        of its own in its work folder; doc/failures.md quotes no machine path.
      - ``git grep`` for absolute machine paths; ``make gds`` and ``.ci/run`` with each variable
-       unset (2026-12-24, commit e377f1b).
+       unset (2026-12-24, commits e377f1b and 93afa7e).
      - No machine path in a committed file. Each run stops at once with "PDK_ROOT (the folder
        that holds ihp-sg13g2) is not set" or "PYTHON_EXE (KLayout's Python) is not set". Pass.
    * - The README's source column said extraction where the sign-off labels the wake and

@@ -141,6 +141,34 @@ schematic, although the core in them is the same extraction.
 | project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 891.5 ns | ss_cold | 891.5 to 960.9 ns | model |
 | project row: READY bench failures around the fitted model | 0 | 0 | | every corner | model |
 
+The design budgets of the architecture that the benches print and that are met are the
+project's own rows (budget_* in signoff/nilda.toml), so a later change that breaks one fails CI.
+They were added at commit 93afa7e; the figures below are from its CI run of 2026-12-24 22:52 UTC
+(`.ci/run` on a clean clone, empty HOME, both configurations SIGNOFF PASS), in which every
+locked row above read the same to the digits quoted. The budgets still missed (stage 2 current,
+bias current, S21 at tt over 22 dB, mu from 0.5 GHz, the stage 2 loop's margin with PRE high,
+the wiring, the wake and release with the PRE pulse) and those not yet measured stand in
+signoff/pending, which CI prints; the datasheet's section 12 gives their figures.
+
+| project row | budget | worst | corner | range over the five corners | source |
+|---|---|---|---|---|---|
+| budget_power, supply power enabled (tt) | <= 10 mW | 9.66 mW | tt | | extraction |
+| budget_stage1_current | 4.25 to 5.75 mA | 5.71 mA | ff_hot | 4.59 to 5.71 mA | extraction |
+| budget_gain_worst, S21 | >= 13.5 dB | 20.64 dB | ss_hot | 20.64 to 23.02 dB | extraction |
+| budget_gain_ff_cold, S21 (ff_cold) | <= 24 dB | 23.02 dB | ff_cold | | extraction |
+| budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -12.15 dB | tt | | extraction |
+| budget_nf_tt, NF (tt) | <= 3.5 dB | 1.25 dB | tt | | extraction |
+| budget_nf, NF | <= 4.2 dB | 1.57 dB | ss_hot | 0.96 to 1.57 dB | extraction |
+| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 75.8 deg | tt | 75.8 to 87.6 deg | extraction |
+| budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.5 deg | ff_cold | 71.5 to 74.3 deg | extraction |
+| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 67.7 deg | ff_cold | 67.7 to 86.0 deg | extraction |
+| budget_loop1_gain, stage 1 loop DC gain | >= 20 dB | 23.5 dB | ff_hot | 23.5 to 33.3 dB | extraction |
+| budget_loop3_gain, stage 2 loop DC gain | >= 20 dB | 20.7 dB | ss_cold | 20.7 to 24.2 dB | extraction |
+| budget_headroom_x1, VDD - X1 | >= 170 mV | 193 mV | ss_cold | 193 to 693 mV | extraction |
+| budget_headroom_x3, VDD - X3 | >= 170 mV | 180 mV | ss_cold | 180 to 661 mV | extraction |
+| budget_pd_current, VDD + IREF | <= 2.5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
+| budget_area, drawn core | <= 250,000 um2 | 45,643 um2 | | | layout |
+
 `signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF
 PASS: zero DRC errors in the kit's decks, LVS matched, and core_gain 20.64 to 23.02 dB over the
 five corners. The planted faults are caught: the stage-1 replica left at its old finger width
@@ -172,7 +200,11 @@ stand in signoff/pending, which CI prints. Every locked row is now met, and both
 PASS. The list holds, under keys of the project's own that hold no check of the sign-off: the
 on-chip Lg, which is later work; the own script for LU.b and the wide-metal spacing rules, which
 is not written because the sign-off's DRC runs the kit's deck that holds exactly those rules;
-and two budgets that are missed, the wiring's cost in S21 and the wake time with the PRE pulse.
+the design budgets that are missed (the stage 2 and bias currents, S21 at tt, mu from 0.5 GHz,
+the stage 2 loop's margin with PRE high, the wiring's cost in S21, and the wake time and release
+step with the PRE pulse); and two budgets not yet measured on this core, the wake with PRE held
+low and the NF cost of the off precharge switches. The budgets that are met are the project's
+own budget_* rows (section 3.1).
 
 ## 5. Files
 

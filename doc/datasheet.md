@@ -125,10 +125,12 @@ enabled with no signal, VDD and the IREF pin together; power-down current is fro
 
 The stage currents are held by replicas of M1 and M3: stage 1 draws -8% to +14% of its 5.0 mA
 budget and stage 2 -15% to +26% of its 2.5 mA. Against the design budget of 5.0 and 2.5 mA
-within 15%, stage 2 is 26% high at ff_hot, where its replica runs 0.2 to 0.5 V below M3's drain
-voltage (three attempts in doc/failures.md, 10). The replicas' headroom VDD - X must be at least the PMOS
-copy's vdss plus 50 mV, about 170 mV at ss_cold, and it holds there. The sequencer's own VDDD
-current is not part of the power-down figure (section 9).
+within 15%, stage 2 is just outside it at ss_cold (2.12 against 2.125 mA) and 26% high at
+ff_hot, because its replica runs 0.2 to 0.5 V below M3's drain voltage (three attempts in
+doc/failures.md, 10; section 12). The replicas' headroom VDD - X must be at least the PMOS
+copy's vdss plus 50 mV, about 170 mV at ss_cold; it is 180 mV at least, and the project's rows
+budget_headroom_x1 and _x3 hold it at 170 mV at every corner. The sequencer's own VDDD current
+is not part of the power-down figure (section 9).
 
 The bias bench (bench/bias.sp with meas/bias_post.py), which measures each bias node's settling
 after EN, has no row of the specification, so `signoff run`, and with it CI, never runs it. Its
@@ -433,25 +435,41 @@ The following views are made from the sources by the Makefile.
 
 ## 12. Not met and not built
 
-The items below stand in signoff/pending or are budgets of the design that were missed.
+The items below stand in signoff/pending, which CI prints, each under the key named. The
+figures are from the sign-off run (extraction) unless another run is named. The design budgets
+that are met are the project's own rows in signoff/nilda.toml (budget_*, README 3.1), so a later
+change that breaks one fails CI.
 
-- At ff_hot stage 2 draws 26% more than its budget of 2.5 mA, against a design budget of +-15%
-  that no locked row holds (stage 1 is now +14%). Three attempts are recorded in
-  doc/failures.md (10).
-- The wiring's resistance costs 0.49 dB of S21 at tt against a capacitance-only extraction of
-  the same layout, against a 0.3 dB budget (NF 0.065 dB, within its 0.1 dB). Three attempts are
-  recorded in doc/failures.md (23); signoff/pending row wiring_budget.
-- With the 200 ns PRE pulse t_wake is 199.7 to 200.6 ns at tt and the fast corners against a
-  100 ns design budget, because the precharge switches beside the RF gates hold the gain 0.7 to
-  1.0 dB low while PRE is high (doc/failures.md, 24); signoff/pending row wake_budget. The
-  locked wake rows (1000 ns, stretch 300 ns) are met.
-- The least mu from 0.5 GHz is 1.008 against a design budget of 1.05, because the board's Lg is
-  nearly reactive at 10 GHz. The locked row (mu above 1 from 0.1 to 10 GHz) is met.
-- Lg is a board part. An on-chip Lg drawn as a dual-layer spiral, with its noise cost, is later
-  work.
-- The specification asks for an own script that measures the kit's LU.b and wide-metal spacing
-  rules. It is not written, because the sign-off's DRC runs the kit's deck, which holds exactly
-  those rules, and the project writes no check that its sign-off makes.
+- stage2_current_budget: stage 2 draws 2.12 mA at ss_cold and 3.14 mA at ff_hot, -15% and +26%
+  of its 2.5 mA against a design budget of 15% that no locked row holds (stage 1 is -8% to
+  +14%, within it). Three attempts are recorded in doc/failures.md (10).
+- bias_current_budget: the bias branch, IREF included, draws 0.261 mA at tt and 0.272 mA at the
+  fast corners against a 0.25 mA budget.
+- gain_tt_budget: S21 at tt is 22.04 dB against the 16 to 22 dB design target there; the 13.5
+  dB worst-corner and 24 dB ff_cold budgets are met.
+- mu_budget: the least mu from 0.5 to 10 GHz is 1.0071 to 1.0077, at 10 GHz, against a design
+  budget of 1.05, because the board's Lg is nearly reactive there. The locked row (mu above 1
+  from 0.1 to 10 GHz) is met.
+- loop3_pre_pm_budget: with PRE high the stage 2 replica loop has 54.1 to 66.1 deg of phase
+  margin, under the 60 deg budget at tt, ss_hot, ff_cold and ff_hot (71.5 to 74.3 deg with PRE
+  low). The locked 45 deg row is met.
+- wiring_budget: the wiring's resistance costs 0.49 dB of S21 at tt against a capacitance-only
+  extraction of the same layout, against a 0.3 dB budget (NF 0.065 dB, within its 0.1 dB). Three
+  attempts are recorded in doc/failures.md (23).
+- wake_budget and release_budget: with the 200 ns PRE pulse t_wake is 199.7 to 200.6 ns at tt
+  and the fast corners against a 100 ns design budget, and the gain steps by 0.44 to 0.99 dB at
+  PRE's fall against 0.3 dB, because the precharge switches beside the RF gates hold the gain
+  0.7 to 1.0 dB low while PRE is high (doc/failures.md, 24). The locked wake rows (1000 ns,
+  stretch 300 ns) are met.
+- wake_nopre_budget: the wake with PRE held low (at most 1 us) was last run on the earlier,
+  capacitance-only core (150.1 ns at tt, 195.1 ns at ss_cold, section 5.3), not on this one.
+- pre_low_nf_budget: the NF cost of the off precharge switches with PRE low (at most 0.05 dB)
+  has not been measured on its own.
+- onchip_lg: Lg is a board part. An on-chip Lg drawn as a dual-layer spiral, with its noise
+  cost, is later work.
+- rule_script: the specification asks for an own script that measures the kit's LU.b and
+  wide-metal spacing rules. It is not written, because the sign-off's DRC runs the kit's deck,
+  which holds exactly those rules, and the project writes no check that its sign-off makes.
 
 ## 13. Run time
 
@@ -461,5 +479,8 @@ a run, from its start to the last write of its log. In the CI run of 2026-12-24 
 11.1 minutes a corner (KLU in the transient decks), the model bench 2.6 to 2.8, the flow 1.0 on
 two threads, the rtl bench 0.2 and every other bench 2.2 or less a corner, mismatch samples
 included: 80.1 run-minutes for the macro and 0.7 for the drawn core. 257 unit tests passed, both
-runs ended SIGNOFF PASS, and the whole of `.ci/run` took 934 s. The commits after 2a1e0e2 change
-only documents.
+runs ended SIGNOFF PASS, and the whole of `.ci/run` took 934 s. Commit 93afa7e, after it, adds
+the project's budget rows, two netlist comments and the fault patches' context to match; its CI
+run of 2026-12-24 22:52 UTC took 888 s and 76.3 run-minutes, 257 unit tests passed, both runs
+ended SIGNOFF PASS, and every locked row read the same to the digits quoted in this datasheet.
+The commits after 93afa7e change only documents.
