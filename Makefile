@@ -28,7 +28,7 @@ sim: $(SEQ_VVP) gds
 
 # what CI runs: both configurations whole, each bench's CPU time, then the list
 # of what is still open
-test: $(SEQ_VVP) gds
+test: $(SEQ_VVP) gds lef
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
@@ -39,7 +39,7 @@ test: $(SEQ_VVP) gds
 	cat signoff/pending; \
 	exit $$status
 
-signoff: $(SEQ_VVP) gds
+signoff: $(SEQ_VVP) gds lef
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
@@ -58,6 +58,16 @@ layout-env:
 
 gds: layout-env
 	$(PYTHON) layout/nilda_core.py
+
+# LEF abstract of the core from its GDS (Magic's lef write), built, not committed
+LEF = build/lef/nilda_core.lef
+.PHONY: lef
+lef: gds
+	rm -rf build/lef && mkdir -p build/lef
+	cd build/lef && GDS=$(CURDIR)/$(GDS) LEF=$(CURDIR)/$(LEF) magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $(CURDIR)/layout/lef.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep -q "^END nilda_core" $(LEF) || { cat build/lef/magic.log; echo "make: no LEF written" >&2; exit 1; }
 
 layout-png: layout-env gds
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/img/nilda_core_layout.png 1000
@@ -155,6 +165,30 @@ ron:
 	rm -f build/ron.run; \
 	exit $$failed
 
+# The precharge path's cost with PRE low: sp and noise on the schematic at the
+# locked corners, as drawn and in a copy of the tree without the path (Rp1,
+# Rp3 and their switches removed), then the figures of both and the
+# difference at each corner. Every run is made, then any failure fails it.
+PRENF = build/prenf
+.PHONY: pre-nf
+pre-nf:
+	rm -rf $(PRENF) && mkdir -p $(PRENF)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(PRENF)/tree
+	sed -i '/^XMs[13][np] \|^XRp[13] /d' $(PRENF)/tree/netlist/nilda_bias.sp
+	@! grep -q '^XMs[13][np] \|^XRp[13] ' $(PRENF)/tree/netlist/nilda_bias.sp
+	@echo "# schematic, $(DESIGN), with and without the precharge path, $(RUN_STAMP)" > build/pre_nf.txt
+	@failed=0; \
+	for corner in $(LOCKED); do \
+	    signoff sim $(DESIGN) sp noise --corner $$corner --samples 0 --out $(PRENF)/with \
+	        >> $(PRENF)/with.txt 2>&1 || failed=1; \
+	    (cd $(PRENF)/tree && signoff sim $(DESIGN) sp noise --corner $$corner --samples 0 \
+	        --out ../without) >> $(PRENF)/without.txt 2>&1 || failed=1; \
+	    $(PYTHON) -m meas.wiring $(PRENF)/with.txt $(PRENF)/without.txt $$corner \
+	        "with path" "without" >> build/pre_nf.txt || failed=1; \
+	done; \
+	cat build/pre_nf.txt; \
+	exit $$failed
+
 # Wake with PRE held low, at tt and ss_cold: the wake bench in a copy of the
 # tree whose sequencer is built with pre_cycles = 0, so it never pulses PRE,
 # and whose record runs to 1.7 us for a wake of up to 1 us.
@@ -164,6 +198,9 @@ wake-nopre: $(SEQ_VVP)
 	git ls-files -z | xargs -0 cp --parents -t $(NOPRE)
 	if [ -d build/gds ]; then cp -r build/gds $(NOPRE)/build/; fi
 	sed -i 's/^let t_end  = .*/let t_end  = 1.7u/' $(NOPRE)/bench/wake.sp
+	# three times the bench's record, so three times its time-out
+	sed -i '/^name = "wake"/,/^minutes/s/^minutes = .*/minutes = 150/' $(NOPRE)/signoff/nilda.toml
+	grep -q '^minutes = 150' $(NOPRE)/signoff/nilda.toml
 	$(MAKE) -C $(NOPRE) PRE_CYCLES=0 all
 	@echo "# PRE held low, $(RUN_STAMP)" > build/wake_nopre.txt
 	cd $(NOPRE) && for corner in tt ss_cold; do \

@@ -2,8 +2,9 @@
 * board.inc   board parts and reference current source
 * -----------------------------------------------------------------------------
 
-* board gate coil, one E12 value for all corners, stated Q 40
-.param lg_nh = 6.8
+* board gate coil, one E12 value for all corners, stated Q 40; 8.2 nH with
+* the 1.44 pF Cin, for a small gate node and a fast wake
+.param lg_nh = 8.2
 .param f0    = 2.45g
 .subckt nilda_lg A B
 Lg      A  M  {lg_nh*1n}

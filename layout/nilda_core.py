@@ -394,12 +394,12 @@ SWITCH_ROW = [("Mni", "PRE", "VSS", "PREB"), ("Mi1n", "EN", "VSS", "ENB"),
               ("Mi2n", "ENB", "VSS", "ENH"), ("Mcn", "ENH", "IREFIN", "IREF"),
               ("Mdc", "ENB", "VSS", "VCAS"), ("Mdr", "ENB", "VSS", "IREFIN")]
 # under each stage, so that G1 and G3 stay short: the power-down pull-down,
-# the precharge switch beside the gate with Rp behind it, and Rb
-GATE1_ROW = [("Mdg1", "ENB", "VSS", "G1"), ("Ms1n", "PRE", "G1", "P1"),
-             ("Ms1p", "PREB", "G1", "P1", "VDD"), ("Rp1", "P1", "VG1"),
+# the precharge switch with Rp between it and the gate, and Rb
+GATE1_ROW = [("Mdg1", "ENB", "VSS", "G1"), ("Ms1n", "PRE", "P1", "VG1"),
+             ("Ms1p", "PREB", "P1", "VG1", "VDD"), ("Rp1", "G1", "P1"),
              ("Rb1", "VG1", "G1")]
-GATE3_ROW = [("Mdg3", "ENB", "VSS", "G3"), ("Ms3n", "PRE", "G3", "P3"),
-             ("Ms3p", "PREB", "G3", "P3", "VDD"), ("Rp3", "P3", "VG3"),
+GATE3_ROW = [("Mdg3", "ENB", "VSS", "G3"), ("Ms3n", "PRE", "P3", "VG3"),
+             ("Ms3p", "PREB", "P3", "VG3", "VDD"), ("Rp3", "G3", "P3"),
              ("Rb3", "VG3", "G3")]
 NMOS_BIAS_TRACKS = ["IREFIN", "PB", "VG1", "FG1", "VF", "ENB", "X1", "X3", "VG3",
                     "FG3"]
@@ -680,7 +680,9 @@ def build():
     x_m1 = 78.0
     _, y_rows = place_row(GATE1_ROW, x_m1 + 2.0, rf.top + 0.8, rf)
     y_band = rf.top + 1.0
-    cin = mim("Cin", 6.0, y_band + 2.0)
+    # Cin's north-east corner fixed, so the G1 strap to M1 keeps its length
+    # whatever Cin's size; RFIN runs on Metal5 from the west edge to it
+    cin = mim("Cin", 57.6 - MIM["Cin"][0], y_band + 53.6 - MIM["Cin"][1])
     y_m1 = y_band + 39.0
     s1 = stage1(x_m1, y_m1, rf)
     assert s1["y_strap"] - 1.5 > y_rows + 2.0, "stage 1 clears the gate row"

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # wiring.py  the wiring resistance's cost: RC against C-only extraction
 # ----------------------------------------------------------------------------
-# Usage: python3 -m meas.wiring RC.txt CONLY.txt [CORNER]
+# Usage: python3 -m meas.wiring RC.txt CONLY.txt [CORNER [NAME_A NAME_B]]
 # Each file is what `signoff sim CONFIG sp noise --corner CORNER` printed; a
 # bench's figures stand on one line, "BENCH CORNER: name=value, name=value".
-# Prints S21, worst in-band S11 and NF of both and RC minus C-only.
+# Prints S21, worst in-band S11 and NF of both and the first minus the second;
+# the columns are named RC and C only unless two names are given (make pre-nf
+# compares the macro with and without its precharge path this way).
 
 import math
 import re
@@ -59,14 +61,16 @@ def wiring_table(rc, conly):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        raise MeasurementError("usage: python3 -m meas.wiring RC.txt CONLY.txt [CORNER]")
-    corner = sys.argv[3] if len(sys.argv) == 4 else "tt"
+    if len(sys.argv) not in (3, 4, 6):
+        raise MeasurementError("usage: python3 -m meas.wiring RC.txt CONLY.txt [CORNER [NAME_A NAME_B]]")
+    corner = sys.argv[3] if len(sys.argv) >= 4 else "tt"
+    first, second = sys.argv[4:6] if len(sys.argv) == 6 else ("RC", "C only")
     rc = read_figures(sys.argv[1], corner)
     conly = read_figures(sys.argv[2], corner)
-    print(f"{'at ' + corner:10} {'RC':>9} {'C only':>9} {'RC - C':>9}")
+    width = max(9, len(first), len(second))
+    print(f"{'at ' + corner:10} {first:>{width}} {second:>{width}} {'difference':>{width}}")
     for name, with_r, without_r, difference in wiring_table(rc, conly):
-        print(f"{name:10} {with_r:9.3f} {without_r:9.3f} {difference:+9.3f}")
+        print(f"{name:10} {with_r:{width}.3f} {without_r:{width}.3f} {difference:+{width}.3f}")
 
 
 if __name__ == "__main__":

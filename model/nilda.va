@@ -4,14 +4,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// The model stands for the macro with its 6.8 nH board inductor: rfin is the
+// The model stands for the macro with its 8.2 nH board inductor: rfin is the
 // board side of Lg. Its parameters are fitted per corner by model/bench.py.
 module nilda(rfin, rfout, en, vdd, vss);
     inout rfin, rfout, en, vdd, vss;
     electrical rfin, rfout, en, vdd, vss;
     electrical wake, vnoise;
 
-    // fitted per corner, defaults from the tt fit on the extracted core
+    // fitted per corner by model/bench.py; the defaults are a tt fit of an
+    // earlier core (6.8 nH Lg, 4 pF Cin), used where no card is given
     parameter real gain_db = 22.62;                 // S21 at 2.45 GHz, dB
     parameter real a3      = 1276.0  from [0:inf);  // cubic term at the input, 1/V^2
     parameter real nf_db   = 1.45    from [0:inf);  // noise figure at 2.45 GHz, dB

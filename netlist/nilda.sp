@@ -13,8 +13,9 @@ Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3 X1 X1 X3 X3   nilda_core
 XWpad   RFIN VSS cparasitic c=150f
 
 * coils, k as a share of the 3.7 nH reference spiral
-* Ls 0.96 nH: Re(Zin) = wT Ls near 42 ohm with the pad
-XLs     S1  VSS VSS  nilda_spiral  k=0.26
+* Ls 1.3 nH: wT Ls near 60 ohm at G1, which the 150 fF pad and the 8.2 nH
+* Lg bring to about 32 ohm at RFIN (S11 -12 to -14.5 dB over the corners)
+XLs     S1  VSS VSS  nilda_spiral  k=0.35
 * Ld 3.7 nH, k 1: one-port Q 4.16, SRF near 15.7 GHz
 XLd     D1  VDD VSS  nilda_spiral  k=1.0
 * Lo 4.9 nH, k 1.33: SRF near 11.8 GHz, above the mu sweep

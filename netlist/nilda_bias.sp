@@ -46,18 +46,21 @@ XCb3    VG3    VSS    cap_cmim  w=18u  l=18u
 * PRE inverter
 XMpi    PREB   PRE    VDD  VDD  sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XMni    PREB   PRE    VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-* precharge switches: G - switch - Rp - VG, so with PRE low the RF gate
-* sees only an off junction. L = 0.5 um for a low Vth: at ss_cold 1.14 V a
-* 0.13 um NMOS has no gate drive at a 0.6 V node. Small, as their channel
-* loads the RF gate while PRE is high. Ron 2.4 kohm at tt, 7.8 at ss_cold
-XMs1n   G1     PRE    P1   VSS  sg13_lv_nmos  w=2u   l=0.5u  ng=1
-XMs1p   G1     PREB   P1   VDD  sg13_lv_pmos  w=4u   l=0.5u  ng=1
-XMs3n   G3     PRE    P3   VSS  sg13_lv_nmos  w=2u   l=0.5u  ng=1
-XMs3p   G3     PREB   P3   VDD  sg13_lv_pmos  w=4u   l=0.5u  ng=1
-* Rp1, Rp3: 1 kohm, 3.4 kohm with the switch at tt: keeps the VG bypass off
-* the RF gate, yet charges Cin and Cc three times faster than Rb at tt
-XRp1    P1     VG1    VSS  rppd  w=0.5u  l=1.9u
-XRp3    P3     VG3    VSS  rppd  w=0.5u  l=1.9u
+* precharge path: G1 - Rp1 - switch - VG1, so the RF gate sees Rp1's 10 kohm
+* and never a switch's channel or junction: while PRE is high the path loads
+* G1 with at least 11 kohm, for a release step near 0.04 dB at PRE's fall.
+* L = 0.5 um for a low Vth: at ss_cold 1.14 V a 0.13 um NMOS has no gate
+* drive at a 0.6 V node. One finger of 1 and 2 um: with PRE low the path is
+* Rp1 into the off switch's few fF, which costs NF as a shunt of about
+* R/(R^2 + X^2); the wider 2 and 4 um pair cost 0.047 dB of NF at ss_hot.
+XMs1n   P1     PRE    VG1  VSS  sg13_lv_nmos  w=1u   l=0.5u  ng=1
+XMs1p   P1     PREB   VG1  VDD  sg13_lv_pmos  w=2u   l=0.5u  ng=1
+XMs3n   P3     PRE    VG3  VSS  sg13_lv_nmos  w=1u   l=0.5u  ng=1
+XMs3p   P3     PREB   VG3  VDD  sg13_lv_pmos  w=2u   l=0.5u  ng=1
+* Rp1, Rp3: 10 kohm each, as Rb1 and Rb3, so the gate's bias resistance falls
+* to about 7 kohm while PRE is high (Ron 4.8 kohm at tt, 16 at ss_cold)
+XRp1    G1     P1     VSS  rppd  w=0.5u  l=19u
+XRp3    G3     P3     VSS  rppd  w=0.5u  l=19u
 
 * MFh: the long-L followers leak about 20 nA/um at ff_hot with VGS = 0, so
 * their drains are cut from VDD in power-down

@@ -4,14 +4,18 @@
 
 .subckt nilda_stage1 RFIN G1 VG1 VCAS S1 D1 VSS
 
-* Cin: 4 pF moves the match by about 15%, taken into Lg
-* bottom plate (Metal5, about 20 fF to substrate) on the pad side
-XCin    G1    RFIN  cap_cmim  w=51.6u  l=51.6u
-* Rb1: 10 kohm, tau with Cin and Cgs,eff about 45 ns
+* Cin: 1.44 pF, small for the wake: G1's node (Cin + Cgs1 + Cex, about
+* 1.9 pF) settles with tau near 19 ns through Rb1 alone. Its 45 ohm at
+* 2.45 GHz, taken into the board's 8.2 nH Lg, centres the match between the
+* ss and ff corners (cap corners move it by 10%).
+* bottom plate (Metal5) on the pad side
+XCin    G1    RFIN  cap_cmim  w=31u  l=31u
+* Rb1: 10 kohm; at 1 Mohm the match moved and NF rose 0.12 dB (doc/failures.md, 25)
 XRb1    G1    VG1   VSS  rppd  w=0.5u  l=19u
 
-* Cex: 117 fF sets Qin' near 2.5 with Cgs1 of 350 fF
-XCex    G1    S1    cap_cmim  w=8.8u   l=8.8u
+* Cex: 29 fF beside Cgs1's 350 fF; a larger Cex lowers wT Ls and so the
+* match's real part, which the pad halves (58 fF: 0.04 dB more NF at tt)
+XCex    G1    S1    cap_cmim  w=4.4u   l=4.4u
 
 * M1: 5 mA at 16.7 uA/um, gm 55 mS, fT 25 GHz
 * 50 fingers of 6 um, as each RF-model (rfmode) finger of the extracted core

@@ -137,7 +137,7 @@ def main(argv=None):
     parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
     parser.add_argument("--qin", type=float, default=2.0, help="target input Q")
     parser.add_argument("--pad", type=float, default=150e-15, help="pad shunt at RFIN, F")
-    parser.add_argument("--cin", type=float, default=4e-12, help="input coupling capacitor, F")
+    parser.add_argument("--cin", type=float, default=1.44e-12, help="input coupling capacitor, F")
     parser.add_argument("--lg-q", type=float, default=40.0, help="quality factor of Lg")
     args = parser.parse_args(argv)
 

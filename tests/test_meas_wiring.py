@@ -97,3 +97,17 @@ def test_missing_file_fails(tmp_path):
     assert result.returncode != 0
     assert "none.txt" in result.stderr
     assert "s21_db" not in result.stdout
+
+
+def test_named_columns_and_corner(tmp_path):
+    a = write(tmp_path, "a.txt", "sp ss_hot: s21_db=20.2, s11_db=-13.8\nnoise ss_hot: nf_db=1.66\n")
+    b = write(tmp_path, "b.txt", "sp ss_hot: s21_db=20.25, s11_db=-13.9\nnoise ss_hot: nf_db=1.61\n")
+    result = run(a, b, "ss_hot", "with", "without")
+    assert result.returncode == 0, result.stderr
+    head, *lines = result.stdout.splitlines()
+    assert head.split() == ["at", "ss_hot", "with", "without", "difference"]
+    rows = {line.split()[0]: line.split()[1:] for line in lines}
+    assert rows["nf_db"] == ["1.660", "1.610", "+0.050"]
+    assert rows["s21_db"] == ["20.200", "20.250", "-0.050"]
+    # one name alone is refused
+    assert run(a, b, "ss_hot", "with").returncode != 0

@@ -258,3 +258,56 @@ of the fixed deck the model bench at ff_hot (`signoff sim signoff/nilda.toml mod
 ff_hot`) read the source envelope within 0.11 % of its median and READY 960.9 ns after the
 gain, met. The wake bench's records of the CI run of 2a1e0e2, at 10 ps, read the source within
 0.09 % at every corner.
+
+## 27. The precharge path on the RF gate gave back the wake-up
+
+With each transmission gate on its RF gate (G1 - gate - Rp1 - VG1, Rp1 1 kohm, the order of the
+third round), the switch's channel and junctions loaded G1 and G3 for the whole PRE pulse. In
+the CI run of commit 651b202 the gain read 0.7 to 1.0 dB low until PRE fell at tt and the fast
+corners, so t_wake was PRE's fall (199.7 to 200.6 ns; 90.3 and 109.5 ns at ss_hot and ss_cold)
+with release steps of 0.44 to 0.99 dB. No locked row failed, as the wake rows allow 1000 and 300
+ns. The sp bench with PRE held high, on the core of commit 432d7d5 (the same circuit), read S21
+0.46 to 0.93 dB below PRE low (a copy of each corner's sp deck with PRE tied to VDD,
+2026-12-25). A second cause was the gate
+node: Cin of 4 pF made G1's node about 4.9 pF, a tau of 45 to 54 ns through Rb1 alone, so no
+resistive path could meet both the 100 ns wake and a 0.3 dB release at ss_cold.
+
+Fix, in that order: Cin 1.44 pF with the board's Lg at 8.2 nH (entry 28 for the match), which
+brings G1's node near 1.9 pF; then the path reordered to G1 - Rp1 - switch - VG1 with Rp1 and
+Rp3 at 10 kohm, so the RF gate sees the resistor alone and never a switch. On the RC extraction
+the PRE-high loss fell to 0.016 to 0.040 dB, and the wake bench (`signoff sim
+signoff/nilda.toml wake` at each corner, 2026-12-25, with the 2 and 4 um switches) read t_wake
+54.5 ns at tt, 76.8 ns at ss_cold and 45.6 ns at ff_cold. The switches were then halved (entry
+29); the figures of the design as committed are in the README and the datasheet.
+
+## 28. The smaller Cin halved the match's real part
+
+The first try, Cin 1 pF with Lg 10 nH, read S11 -6.0 to -8.8 dB on the RC extraction (sp at the
+five corners, 2026-12-25): the input was 22 ohm more inductive than the series sum predicts and
+its real part 24 to 27 ohm. Two causes. Cin's reactance reaches RFIN transformed by the pad's
+150 fF shunt, so 1 pF took 27 ohm off the reactance at RFIN, not 49; it pairs with 8.2 nH. And a
+more capacitive branch behind the pad makes the pad's shunt halve the real part (a gate branch of
+60 - j182 ohm reads 29.5 - j131 ohm at RFIN). With Cin 1 pF and 8.2 nH S11 was -10.0 to -10.9 dB.
+Raising Ls from k 0.26 to 0.35 and 0.45 added only 3 to 6 ohm and cost 1 to 2 dB of S21 and up to
+0.3 dB of NF at k 0.45; cutting Cex from 117 fF to 58 and 29 fF added 1 to 2 ohm and took about
+0.1 dB off NF at tt (Cin was moved between those runs too). The design keeps k 0.35, Cex 29 fF
+and Cin 1.44 pF (31 um square), which centres the reactance between the ss and ff corners: S11
+-12.2 to -14.5 dB, S21 20.2 to 22.2 dB, NF 1.07 to 1.65 dB. With Cex at 58 fF S11 at tt was
+0.7 dB better and NF 0.04 dB worse.
+
+## 29. The precharge path cost NF with PRE low
+
+With Rp1 between G1 and the off switch, the path is a shunt of Rp1 into the switch's few fF,
+whose loss goes as R/(R^2 + X^2): raising Rp1 to 20 kohm did not lower it (schematic, sp and
+noise with and without the path at tt, ss_hot and ff_cold), and with the 2 and 4 um switches it
+cost 0.047 dB of NF at ss_hot against the 0.05 dB budget (`make pre-nf`, schematic). Rp1 at 5
+kohm cost less with PRE low but lost 0.27 dB with PRE high at ff_cold. Switches of 1 and 2 um
+halve the capacitance: the cost is now 0.006 to 0.019 dB of NF and 0.04 to 0.07 dB of S21, and
+the PRE-high loss 0.020 to 0.047 dB on the RC extraction.
+
+## 30. A planted fault that the new match hid from the locked row
+
+The fault that draws Cvb at the far end of VCAS's route read S11 -6.8 to -7.1 dB on the old
+match and failed the locked -8 dB row. With the new match's margin it reads -8.06 to -8.84 dB
+(sp on a patched copy, 2026-12-25), which the locked row passes by 0.06 dB at ff_hot. It fails the project's S11 row
+at tt (at most -12 dB), which now names it; nothing in the design was changed to catch it.
