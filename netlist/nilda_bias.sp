@@ -58,7 +58,8 @@ XMs1p   P1     PREB   VG1  VDD  sg13_lv_pmos  w=2u   l=0.5u  ng=1
 XMs3n   P3     PRE    VG3  VSS  sg13_lv_nmos  w=1u   l=0.5u  ng=1
 XMs3p   P3     PREB   VG3  VDD  sg13_lv_pmos  w=2u   l=0.5u  ng=1
 * Rp1, Rp3: 10 kohm each, as Rb1 and Rb3, so the gate's bias resistance falls
-* to about 7 kohm while PRE is high (Ron 4.8 kohm at tt, 16 at ss_cold)
+* to 5.5 to 7.2 kohm while PRE is high (Ron 2.3 kohm at ff_cold, 4.9 at tt,
+* 15.3 at ss_cold: make ron)
 XRp1    G1     P1     VSS  rppd  w=0.5u  l=19u
 XRp3    G3     P3     VSS  rppd  w=0.5u  l=19u
 

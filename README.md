@@ -22,7 +22,7 @@ The diagram shows the macro `nilda` between its board parts and the sequencer th
 
 ```
  board                   | nilda (VDD, VSS)                                            | board
- Vsrc-50R-Lg 6.8 nH Q 40 -+- RFIN -||- G1 -M1=M2- D1 -||- G3 -M3- D3 -||- RFOUT -+- RL 50R
+ Vsrc-50R-Lg 8.2 nH Q 40 -+- RFIN -||- G1 -M1=M2- D1 -||- G3 -M3- D3 -||- RFOUT -+- RL 50R
                          |  pad   Cin  |   |  VCAS | Cc    |   |   |  Co   |      |
                          |  150 fF    Rb1  S1    Ld||Cd||Rd Rb3  VSS  Lo   Ro     |
                          |             |   Ls     VDD      |         VDD   VSS    |
@@ -35,11 +35,13 @@ The diagram shows the macro `nilda` between its board parts and the sequencer th
 The coils Ls, Ld and Lo are the project's pi model of a shielded spiral (netlist/nilda_spiral.sp)
 and sit in the top cell `nilda` beside the core `nilda_core`, which holds every transistor, MIM
 and resistor. The pad estimate (150 fF) also sits in the top cell. Lg is a board part, one E12
-value (6.8 nH) for all corners. Each replica loop closes through a long-L source follower whose
+value (8.2 nH) for all corners, with Cin at 1.44 pF so that G1's node (about 1.9 pF) settles
+fast. Each replica loop closes through a long-L source follower whose
 gate (FG1, FG3) is a port of the core, joined to the replica's drain (X1, X3) in the top cell, so
-that the loops bench can break it on the extracted core. While PRE is high, small transmission
-gates beside G1 and G3, each 1 kohm (Rp1, Rp3) from its bias node, charge Cin and Cc; with PRE
-low only an off switch's junction stays on the RF gate. Cvb, 3.4 pF on M2's gate strap, is the
+that the loops bench can break it on the extracted core. While PRE is high, a transmission gate
+behind a 10 kohm resistor (G1 - Rp1 - switch - VG1, and the same on G3) halves each RF gate's
+bias resistance (5.5 to 7.2 kohm), so Cin and Cc charge 1.4 to 1.8 times as fast; the RF gate sees only the resistor,
+never a switch, so the gain is within 0.05 dB of final while PRE is still high. Cvb, 3.4 pF on M2's gate strap, is the
 cascode gate's RF bypass. The core is extracted with its wiring resistance as well as its
 capacitance, so the layout is drawn for both: M1's gates contacted at both ends on strapped bars
 fed from Cin over their whole length, RF nets on wide straps with via arrays, and the VDD and
@@ -92,11 +94,13 @@ The Makefile's targets are listed below.
 | command | what it does |
 |---|---|
 | `make gds` | draws the core into build/gds/nilda_core.gds (layout/nilda_core.py) |
+| `make lef` | the core's LEF abstract from its GDS into build/lef/nilda_core.lef (layout/lef.tcl, Magic's lef write) |
 | `make sim` | runs every bench at the typical corner and prints its figures |
 | `make wiring` | sp and noise at tt on the RC extraction and on a capacitance-only one of the same GDS, side by side |
 | `make test` | the unit tests, then `signoff run` whole on both configurations, with each run's minutes (what CI runs) |
 | `make signoff` | both `signoff run`s alone |
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
+| `make pre-nf` | sp and noise on the schematic at the five corners with and without the precharge path, side by side (outside CI) |
 | `make crossings`, `make ron` | the design-time runs of design/nilda_design.toml (doc/crossings.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run_flow.sh) into build/flow |
 | `make model-curves` | the model against the extracted macro at tt: band, fine compression sweep, two-tone levels (20 to 30 minutes, outside CI) |
@@ -216,7 +220,7 @@ The folders of the repository hold the following.
 | bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; board parts; the sequencer's d_cosim driver and its decks around the model |
 | model/ | the Verilog-A model, the model bench that fits it at each corner and times READY against it, the sequencer's d_cosim bench around it, and its long curves |
 | flow/ | the sequencer's ORFS configuration, SDC and flow script |
-| layout/ | the gdstk script of the core, its KLayout PCell helper and its plot |
+| layout/ | the gdstk script of the core, its KLayout PCell helper, its plot and the Magic script of its LEF abstract |
 | rtl/ | the wake sequencer, its clock gate, its self-checking testbench and the script that runs it with the d_cosim bench |
 | meas/ | measurement code used by the benches' post scripts, and the run-time table |
 | size/ | gm/ID, fT, Cgs and leakage tables, the coil one-port table, first sizes and Friis budget |
