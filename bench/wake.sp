@@ -57,9 +57,10 @@ echo "vg1_final_v = $&vg1_v"
 echo "vg3_final_v = $&vg3_v"
 
 * record for meas.wake_post
-linearize v(en) v(pre) v(vs) v(rfout)
+linearize v(en) v(pre) v(vs) v(rfout) v(xdut.xcore.g1)
 wrdata wake.dat v(en) v(vs) v(rfout)
 wrdata pre.dat v(pre)
+wrdata g1.dat v(xdut.xcore.g1)
 .endc
 
 .end

@@ -16,6 +16,7 @@ TAIL_WINDOW     = 100e-9
 TAIL_FLATNESS   = 0.05
 SETTLE_BAND     = 1.0
 RELEASE_WINDOW  = 20e-9
+GATE_BAND       = 2e-3
 
 
 @dataclass(frozen=True)
@@ -139,6 +140,47 @@ def measure_wake(time, enable, source, output, vdd, tone=TONE):
     fraction = excess[index] / (excess[index] - excess[index + 1])
     t_exit = centres[index] + fraction * (centres[index + 1] - centres[index])
     return WakeResult(gain_db=float(last), t_wake_ns=float((t_exit - t_edge) * 1e9))
+
+
+def period_means(time, signal, tone):
+    """Mean of the signal over each whole tone period, on the grid of period_sums."""
+    period = 1.0 / tone
+    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods < WINDOW_PERIODS:
+        raise MeasurementError("record is shorter than one envelope window")
+    start = time[-1] - periods * period
+    grid = start + np.arange(periods * SAMPLES_PERIOD) * (period / SAMPLES_PERIOD)
+    means = np.interp(grid, time, signal).reshape(periods, SAMPLES_PERIOD).mean(axis=1)
+    return start + np.arange(periods) * period, period, means
+
+
+def gate_settle_ns(time, enable, gate, vdd, tone=TONE, band=GATE_BAND):
+    """Time from EN's rise until a gate's period mean stays within +-band of its final value, in ns.
+
+    The tone rides on the gate; its mean over each whole period is the bias.
+    The final value is the mean of the last TAIL_WINDOW; the window before it
+    must agree within the band, or the gate had not settled in the record."""
+    if band <= 0:
+        raise MeasurementError("settling band must be positive")
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if not np.all(np.isfinite(gate)):
+        raise MeasurementError("gate record holds a value that is not finite")
+    t_edge = enable_edge(time, np.asarray(enable, dtype=float), vdd)
+    starts, period, means = period_means(time, gate, tone)
+    tail = whole_periods(TAIL_WINDOW, tone)
+    if len(starts) < 2 * tail or starts[-2 * tail] < t_edge:
+        raise MeasurementError("record after EN is shorter than two tail windows")
+    final = means[-tail:].mean()
+    if abs(means[-2 * tail:-tail].mean() - final) > band:
+        raise MeasurementError("gate is still moving in the record's last two tail windows")
+    outside = np.flatnonzero((np.abs(means - final) > band) & (starts + period > t_edge))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= len(means) - tail:
+        raise MeasurementError("gate is outside its band in the record's tail")
+    return float((starts[last] + period - t_edge) * 1e9)
 
 
 def falling_edge(time, signal, vdd, after):

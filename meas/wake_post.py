@@ -8,12 +8,12 @@ import numpy as np
 
 from meas import MeasurementError
 from meas.post import environment_number, main_guard, print_figure, run_folder
-from meas.wake import TONE, measure_wake, read_wake_data, release_step
+from meas.wake import TONE, gate_settle_ns, measure_wake, read_wake_data, release_step
 from meas.wrdata import read_wrdata
 
 
 def main():
-    parser = argparse.ArgumentParser(description="gain_db, t_wake_ns and the PRE release step")
+    parser = argparse.ArgumentParser(description="gain_db, t_wake_ns, G1's settle time and the PRE release step")
     parser.add_argument("--tone", type=float, default=TONE, help="tone frequency in Hz")
     arguments = parser.parse_args()
 
@@ -22,6 +22,12 @@ def main():
     result = measure_wake(time, enable, source, output, vdd, arguments.tone)
     print_figure("gain_db", result.gain_db)
     print_figure("t_wake_ns", result.t_wake_ns)
+
+    # G1's bias, the slowest node of the wake (its period mean within 2 mV of final)
+    gate_time, (gate,) = read_wrdata(run_folder() / "g1.dat", 1, least_rows=3)
+    if not np.array_equal(gate_time, time):
+        raise MeasurementError("g1.dat and wake.dat have different time scales")
+    print_figure("g1_settle_ns", gate_settle_ns(time, enable, gate, vdd, arguments.tone))
 
     # A sequencer that never pulses PRE leaves no release to measure: the
     # bench says so with pre_pulsed = 0 rather than a step.

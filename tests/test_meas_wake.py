@@ -13,7 +13,7 @@ import pytest
 
 from meas import MeasurementError
 from meas.deck import run_ngspice
-from meas.wake import measure_wake, measure_wake_file, read_wake_data, release_step
+from meas.wake import gate_settle_ns, measure_wake, measure_wake_file, read_wake_data, release_step
 
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -138,6 +138,7 @@ def settled_file(tmp_path_factory):
     time, enable, source, output = record(rc_deficit(8.0, 100e-9), EDGE + 1.0e-6, step=1 / TONE / 16)
     write_record(path, time, enable, source, output)
     write_record(path.parent / "pre.dat", time, np.zeros_like(time))
+    write_record(path.parent / "g1.dat", time, gate_record(time, 0.55, -0.1, 40e-9))
     return path
 
 
@@ -151,10 +152,12 @@ def test_post_reads_wrdata_layout(settled_file):
     assert float(lines["t_wake_ns"]) == pytest.approx(100 * math.log(8.0), rel=0.01)
     assert float(lines["pre_pulsed"]) == 0
     assert "release_step_db" not in lines
+    assert float(lines["g1_settle_ns"]) == pytest.approx(40 * math.log(0.1 / 2e-3), abs=0.5)
 
 
 def test_post_fails_without_pre_record(settled_file, tmp_path):
     (tmp_path / "wake.dat").write_text(settled_file.read_text())
+    (tmp_path / "g1.dat").write_text((settled_file.parent / "g1.dat").read_text())
     result = subprocess.run([sys.executable, "-m", "meas.wake_post"], cwd=ROOT, capture_output=True, text=True,
                             timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
     assert result.returncode != 0
@@ -194,6 +197,58 @@ def test_release_step_ignores_a_pre_fall_before_en():
     early = np.where(time < EDGE / 2, VDD, pre)
     settled = settled_of(time, enable, pre, source, output)
     assert release_step(time, enable, early, source, output, VDD, settled, TONE) == pytest.approx(0.3, abs=0.01)
+
+
+def test_post_fails_without_gate_record(settled_file, tmp_path):
+    (tmp_path / "wake.dat").write_text(settled_file.read_text())
+    (tmp_path / "pre.dat").write_text((settled_file.parent / "pre.dat").read_text())
+    result = subprocess.run([sys.executable, "-m", "meas.wake_post"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert result.returncode != 0
+    assert "g1.dat" in result.stderr
+
+
+def gate_record(time, final, offset, tau, ripple=20e-3):
+    """A gate bias final + offset exp(-t / tau) after EN, with the tone riding on it."""
+    after = np.maximum(time - EDGE, 0)
+    bias = np.where(time < EDGE, final + offset, final + offset * np.exp(-after / tau))
+    return bias + ripple * np.sin(2 * np.pi * TONE * time + 0.4)
+
+
+def gate_case(offset, tau, length=EDGE + 0.6e-6):
+    time, enable, _, _ = record(rc_deficit(8.0, 50e-9), length)
+    return time, enable, gate_record(time, 0.55, offset, tau)
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1, 0.03])
+def test_gate_settle_of_an_exponential(offset):
+    # last exit from +-2 mV at tau ln(|offset| / 2 mV), to within one period
+    time, enable, gate = gate_case(offset, 30e-9)
+    expected = 30 * math.log(abs(offset) / 2e-3)
+    assert gate_settle_ns(time, enable, gate, VDD, TONE) == pytest.approx(expected, abs=0.5)
+
+
+def test_gate_settle_sees_a_factor_of_two_in_tau():
+    fast = gate_settle_ns(*gate_case(0.1, 20e-9), VDD, TONE)
+    slow = gate_settle_ns(*gate_case(0.1, 40e-9), VDD, TONE)
+    assert slow / fast == pytest.approx(2.0, rel=0.03)
+
+
+def test_gate_settled_before_en_reads_zero():
+    time, enable, gate = gate_case(1e-4, 30e-9)
+    assert gate_settle_ns(time, enable, gate, VDD, TONE) == 0.0
+
+
+def test_gate_still_moving_at_the_end_fails():
+    with pytest.raises(MeasurementError, match="still moving"):
+        gate_settle_ns(*gate_case(0.2, 150e-9), VDD, TONE)
+
+
+def test_gate_with_a_nan_fails():
+    time, enable, gate = gate_case(0.1, 30e-9)
+    gate[500] = np.nan
+    with pytest.raises(MeasurementError):
+        gate_settle_ns(time, enable, gate, VDD, TONE)
 
 
 def test_post_needs_vdd(settled_file):
@@ -256,6 +311,7 @@ tran 10p 1.1u 0 10p
 linearize
 wrdata wake.dat v(en) v(vs) v(rfout)
 wrdata pre.dat v(pre)
+wrdata g1.dat v(env)
 .endc
 .end
 """
@@ -275,4 +331,7 @@ def test_ngspice_record_through_post(tmp_path):
     # PRE costs 0.3 dB and falls 200 ns after EN, with the RC 2 tau in
     held = np.mean(1 - np.exp(-np.linspace(180e-9, 200e-9, 201) / 100e-9)) * (1 - 0.0339)
     assert float(lines["pre_pulsed"]) == 1
+    # the 100 ns RC node from 0 to 1.2 V stays within 2 mV after 100 ns ln(1.2 / 2 mV); the
+    # band is 0.17 % of the swing, near the solver's own tolerance, so 1 %
+    assert float(lines["g1_settle_ns"]) == pytest.approx(100 * math.log(1.2 / 2e-3), rel=0.01)
     assert float(lines["release_step_db"]) == pytest.approx(-20 * math.log10(held), abs=0.02)
