@@ -1,7 +1,8 @@
 NILDA design review findings
 ============================
 
-Three review rounds broke the plan, the first circuit and the signed-off macro, and each finding below is
+Four review rounds broke the plan, the first circuit, the signed-off macro and its RC-extracted
+successor, and each finding below is
 given with its failing case, its severity, the fix (or the reason there is none) and the test or
 run that covers it, with its result. "Sign-off run" is ``signoff run signoff/nilda.toml`` of
 2026-12-24 03:40 UTC on the extracted core (Magic, capacitance only, commit 5fd6786), in which
@@ -148,7 +149,8 @@ The second round was held on the first circuit, with its schematic in hand.
        Passed on that core. On the redrawn core, with the switches beside the RF gates (R8),
        the RC sign-off run reads 90.3 to 200.6 ns and release steps 0.44 to 0.99 dB: the
        100 ns budget is missed at tt and the fast corners and stands in signoff/pending; the
-       wake rows pass.
+       wake rows pass. Repaired in the fourth round (R13, W1): 43.2 to 82.5 ns and release
+       steps 0.022 to 0.048 dB in the fourth round's CI run.
    * - R2
      - The design was centred on a model that extraction does not use, and the RF model's
        transient cost was unknown.
@@ -234,7 +236,10 @@ repaired after that run; their rows name "the CI run", ``.ci/run`` on a clean cl
        tt: S21 22.04 against 22.53 dB (C only), NF 1.254 against 1.189 dB. NF is within its
        0.1 dB budget; S21's 0.49 dB is over its 0.3 dB budget after three attempts and stands in
        signoff/pending (doc/failures.md, 23). The VCAS fault is caught by the S11 row: -7.05 to
-       -6.76 dB over the corners. Rows pass; budget partly missed.
+       -6.76 dB over the corners. Rows pass; budget partly missed. On the fourth round's match
+       (Cin 1.44 pF, Lg 8.2 nH) the fault reads -8.06 to -8.84 dB, inside the locked row, and is
+       caught by the project's budget_s11_tt row (-8.61 dB at tt against -12 dB in the fourth
+       round's CI run; doc/failures.md, 30).
    * - R7
      - M1's 50 gate fingers contacted at one end and fed from the west end of a 0.26 um Metal1
        bar: about 10.7 ohm drawn, 8.05 ohm from Cin to the gates in the extraction.
@@ -259,7 +264,10 @@ repaired after that run; their rows name "the CI run", ``.ci/run`` on a clean cl
        worst at every corner; PRE low 71.4 to 74.3 deg on stage 2. Wake 90.3 to 200.6 ns with
        release steps 0.44 to 0.99 dB (RC sign-off run): the switch's channel now sits on the RF
        gate while PRE is high, so R1's 100 ns budget is missed at tt and the fast corners
-       (doc/failures.md, 24; in signoff/pending). Rows pass; budget missed.
+       (doc/failures.md, 24; in signoff/pending). Rows pass; budget missed. The fourth round
+       reordered the path to G1 - Rp1 - switch - VG1 (W1); with PRE low it costs 0.006 to 0.019
+       dB of NF (``make pre-nf``, schematic), and NF is 1.07 to 1.65 dB in the fourth round's CI
+       run.
    * - R9
      - The replica's source route to Rsr (159 ohm) doubled its degeneration: stage 1 6.19 mA
        and 10.95 mW at tt.
@@ -430,3 +438,70 @@ The lesser observations of the third round were taken in as follows.
      - Reading of netlist/; LVS of the drawn core and every row (the CI run), since only
        comments changed.
      - LVS matched and every row met in the CI run. Pass.
+
+6. Findings of the fourth round
+-------------------------------
+
+The fourth round was held on the RC-extracted core that had every locked row met, read against
+the wake budget it had given back. "The fourth round's CI run" is ``.ci/run`` on a clean clone of
+commit 07fa13e (2026-12-25 02:28 UTC, empty HOME), in which both configurations ended SIGNOFF
+PASS, the lef check applied and every planted fault was caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R13
+     - With each transmission gate on its RF gate, the gain read 0.7 to 1.0 dB low for the whole
+       PRE pulse at tt and the fast corners: t_wake 199.7 to 200.6 ns there, 90.3 and 109.5 ns
+       at the slow corners, release steps 0.44 to 0.99 dB, and at tt a tone at 2.40 GHz read
+       57.4 ns, so the figure sat on the 1 dB line. No row failed (the locked wake rows allow
+       1000 and 300 ns).
+     - high
+     - W1's re-pick and reordered path. Once met, the wake and release budgets became the
+       project's rows budget_wake (at most 100 ns) and budget_release (at most 0.3 dB) in
+       signoff/nilda.toml, read from the wake bench at every corner (doc/failures.md, 27).
+     - Wake row, budget_wake and budget_release at every corner (the fourth round's CI run); the
+       tt deck with the tone at 2.40 GHz, which no figure was set on (``signoff sim`` at tt,
+       2026-12-25, the design of commit 5e56273).
+     - t_wake 57.1 (tt), 72.2 (ss_hot), 82.5 (ss_cold), 46.9 (ff_cold) and 43.2 ns (ff_hot);
+       release steps 0.022 to 0.048 dB. At 2.40 GHz: 57.16 ns, release 0.032 dB, against 57.05
+       ns at 2.45 GHz. Pass.
+   * - W1
+     - With Cin at 4 pF G1's node was about 4.9 pF, a tau of 45 to 54 ns through Rb1 alone, and
+       no resistive precharge path met both the 100 ns wake and the 0.3 dB release at ss_cold.
+     - high
+     - Cin 1.44 pF with the board's Lg at 8.2 nH (one E12 value), Ls at k 0.35 and Cex 29 fF
+       for the match, so G1's node is about 1.9 pF (doc/failures.md, 28); the path G1 - Rp1 10
+       kohm - switch (1 and 2 um, L 0.5 um) - VG1, so the RF gate sees the resistor alone
+       (doc/failures.md, 27, 29). The wake bench prints G1's settle time (its period mean within
+       2 mV of final), with tests on known answers in tests/test_meas_wake.py.
+     - sp, noise and loops at every corner (the fourth round's CI run); the wake bench with the
+       pulse at every corner and g1_settle_ns (same run); ``make wake-nopre`` at tt and ss_cold;
+       ``make pre-nf`` (schematic, 2026-12-25).
+     - S11 -14.51 to -12.17 dB (-10.80 before), S21 20.25 to 22.22 dB, NF 1.07 to 1.65 dB, mu
+       1.0037 to 1.0041; loops 65.6 deg least (stage 2, PRE high, ff_cold). G1 within 2 mV of
+       final 58.6 to 113.7 ns after EN. With PRE low the path costs 0.006 to 0.019 dB of NF.
+       PRE held low (``make wake-nopre``, 02:27 UTC, commit 07fa13e): 81.6 ns at tt and 105.5
+       ns at ss_cold, against 1 us. Pass.
+   * - R14
+     - Missed design budgets were not all in the list that CI prints: stage 2's current (26%
+       over at ff_hot after three attempts), mu from 0.5 GHz (1.0071 to 1.0077 against 1.05)
+       and loop 3 with PRE high (54.1 deg at ff_cold against 60) were missing from
+       signoff/pending.
+     - medium
+     - signoff/pending holds stage2_current_budget, bias_current_budget, mu_budget and
+       wiring_budget, each with its best figure and attempts; loop 3 with PRE high is met and
+       is the project's row budget_loop3_pre_pm. The sequencer's bench around the model moved
+       from meas/ to model/sequencer_bench.py, so meas/ imports nothing from the model.
+     - signoff/pending as printed by the fourth round's CI run; budget_loop3_pre_pm at every
+       corner (same run); a search of meas/ for imports of model.
+     - Stage 2 2.12 to 3.14 mA (-15% to +25%), bias branch 0.240 to 0.272 mA, mu from 0.5 GHz
+       1.0037 to 1.0041, wiring 0.438 dB of S21 at tt: each listed. Loop 3 with PRE high 65.6
+       to 72.3 deg. No import of model in meas/. Pass; the four budgets stay missed.

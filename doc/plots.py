@@ -16,8 +16,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-from meas.wake import (TONE, WINDOW_PERIODS, enable_edge, falling_edge, measure_wake, period_sums,
-                       read_wake_data)
+from meas.wake import (TONE, WINDOW_PERIODS, enable_edge, falling_edge, measure_wake, period_means,
+                       period_sums, read_wake_data)
 from meas.wrdata import read_wrdata
 
 
@@ -80,6 +80,14 @@ def wake_plot(folder, corner, source_name):
     axis.set_ylim(final - 30, final + 5)
     axis.set_xlabel("time from EN's 50% crossing (ns)")
     axis.set_ylabel("transducer gain (dB)")
+    # G1's bias, the slowest node, as its mean over each tone period
+    gate_time, (gate,) = read_wrdata(run / "g1.dat", 1, least_rows=3)
+    starts, period, means = period_means(gate_time, gate, TONE)
+    gate_axis = axis.twinx()
+    gate_axis.plot((starts + period / 2 - start) * 1e9, means, color="tab:purple",
+                   linewidth=1, label="G1 (right)")
+    gate_axis.set_ylabel("G1, period mean (V)")
+    axis.plot([], [], color="tab:purple", linewidth=1, label="G1 (right)")
     finish(figure, axis, f"Wake-up, -40 dBm tone, {source_name}, {corner}", "lower right",
            f"wake_{corner}.png")
 

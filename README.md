@@ -1,8 +1,8 @@
 # NILDA: duty-cycled 2.45 GHz low-noise amplifier on IHP SG13G2
 
 NILDA is a hard-IP low-noise amplifier for the receiver of a low-power radio. It wakes from
-power-down to within 1 dB of full gain in 90 to 201 ns, so the radio can sleep between packets
-without losing the preamble, and its noise figure on the extracted core stays under 1.6 dB at
+power-down to within 1 dB of full gain in 43 to 83 ns, so the radio can sleep between packets
+without losing the preamble, and its noise figure on the extracted core stays under 1.65 dB at
 every corner. The first stage is an inductively degenerated cascode with an LC drain tank, and a
 common-source stage with an L-C match drives the 50 ohm load. A replica bias mirror with
 precharge switches, a power-down network and a small wake sequencer in SystemVerilog complete the
@@ -113,8 +113,8 @@ The Makefile's targets are listed below.
 ### 3.1 The specification's rows
 
 The table below gives every locked row, and the project's own rows marked as such, from `signoff run signoff/nilda.toml` in the CI run of
-2026-12-24 22:30 UTC (`.ci/run` on a clean clone of commit 2a1e0e2 with an empty HOME), which
-ended SIGNOFF PASS. The core is simulated as extracted by Magic with its wiring resistance and
+2026-12-25 02:28 UTC (`.ci/run` on a clean clone of commit 07fa13e with an empty HOME), which
+ended SIGNOFF PASS on both configurations. The core is simulated as extracted by Magic with its wiring resistance and
 capacitance (`parasitics = "rc"`, as the lock sets it) in every bench. Power is locked at tt
 alone, as the specification states it. The source column names the netlist that the sign-off
 simulated. The wake bench, which gives the function and wake-up rows, also holds the kit's
@@ -123,64 +123,68 @@ schematic, although the core in them is the same extraction.
 
 | row | limit | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
-| function, wake bench gain at tt | >= 12 dB | 21.95 dB | tt | | extraction, kit buffers schematic |
-| function, every corner | >= 12 dB | 20.52 dB | ss_hot | 20.52 to 22.97 dB | extraction, kit buffers schematic |
-| gain, S21 at 2.45 GHz | >= 12 dB | 20.64 dB | ss_hot | 20.64 to 23.02 dB | extraction |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -10.80 dB | ss_hot | -13.34 to -10.80 dB | extraction |
-| stability, least mu 0.1 to 10 GHz | > 1 | 1.0069 | ss_hot | 1.0069 to 1.0074 | extraction |
-| replica loops, least phase margin, PRE low and high | >= 45 deg | 54.1 deg | ff_cold | 54.1 to 66.1 deg | extraction |
-| NF at 2.45 GHz | <= 4.5 dB | 1.57 dB | ss_hot | 0.96 to 1.57 dB | extraction |
-| wake-up to 1 dB of final | <= 1000 ns | 200.6 ns | ff_cold | 90.3 to 200.6 ns | extraction, kit buffers schematic |
-| wake-up, stretch | <= 300 ns | 200.6 ns | ff_cold | met | extraction, kit buffers schematic |
-| supply power enabled (tt) | <= 12 mW | 9.66 mW | tt | | extraction |
+| function, wake bench gain at tt | >= 12 dB | 21.37 dB | tt | | extraction, kit buffers schematic |
+| function, every corner | >= 12 dB | 20.14 dB | ss_hot | 20.14 to 22.19 dB | extraction, kit buffers schematic |
+| gain, S21 at 2.45 GHz | >= 12 dB | 20.25 dB | ss_hot | 20.25 to 22.22 dB | extraction |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -12.17 dB | ff_hot | -14.51 to -12.17 dB | extraction |
+| stability, least mu 0.1 to 10 GHz | > 1 | 1.0037 | ss_hot | 1.0037 to 1.0041 | extraction |
+| replica loops, least phase margin, PRE low and high | >= 45 deg | 65.6 deg | ff_cold | 65.6 to 72.3 deg | extraction |
+| NF at 2.45 GHz | <= 4.5 dB | 1.65 dB | ss_hot | 1.07 to 1.65 dB | extraction |
+| wake-up to 1 dB of final | <= 1000 ns | 82.5 ns | ss_cold | 43.2 to 82.5 ns | extraction, kit buffers schematic |
+| wake-up, stretch | <= 300 ns | 82.5 ns | ss_cold | met | extraction, kit buffers schematic |
+| supply power enabled (tt) | <= 12 mW | 9.32 mW | tt | | extraction |
 | power-down current, VDD + IREF | <= 5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
-| gain, 10 mismatch samples (tt) | >= 12 dB | 21.48 dB | tt | 21.48 to 22.86 dB | extraction |
-| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.29 dB | tt | 1.20 to 1.29 dB | extraction |
-| model gain against the extraction's transient gain at -40 dBm | <= 0.5 dB | 0.038 dB | ss_cold | 0.010 to 0.038 dB | model and extraction |
-| IIP3 on the model, stretch | >= -10 dBm | -9.18 dBm | ff_cold | -9.18 to -7.17 dBm | model |
+| gain, 10 mismatch samples (tt) | >= 12 dB | 20.89 dB | tt | 20.89 to 22.30 dB | extraction |
+| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.39 dB | tt | 1.31 to 1.39 dB | extraction |
+| model gain against the extraction's transient gain at -40 dBm | <= 0.5 dB | 0.033 dB | ss_cold | 0.004 to 0.033 dB | model and extraction |
+| IIP3 on the model, stretch | >= -10 dBm | -8.28 dBm | ff_cold | -8.28 to -6.82 dBm | model |
 | sequencer bench failures, unknowns (Icarus and d_cosim around the model) | 0, 0 | 0, 0 | | | Icarus, model |
 | sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 11.13 ns | slow | | routed netlist |
 | sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.10 ns | fast | | routed netlist |
 | sequencer detailed-route violations | 0 | 0 | | | routed layout |
-| project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 891.5 ns | ss_cold | 891.5 to 960.9 ns | model |
+| project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 914.6 ns | ss_cold | 914.6 to 955.7 ns | model |
 | project row: READY bench failures around the fitted model | 0 | 0 | | every corner | model |
 
 The design budgets of the architecture that the benches print and that are met are the
 project's own rows (budget_* in signoff/nilda.toml), so a later change that breaks one fails CI.
-They were added at commit 93afa7e; the figures below are from its CI run of 2026-12-24 22:52 UTC
-(`.ci/run` on a clean clone, empty HOME, both configurations SIGNOFF PASS), in which every
-locked row above read the same to the digits quoted. The budgets still missed (stage 2 current,
-bias current, S21 at tt over 22 dB, mu from 0.5 GHz, the stage 2 loop's margin with PRE high,
-the wiring, the wake and release with the PRE pulse) and those not yet measured stand in
-signoff/pending, which CI prints; the datasheet's section 12 gives their figures.
+The figures below are from the same CI run. The budgets still missed (stage 2 current, bias
+current, mu from 0.5 GHz, the wiring's cost in S21) stand in signoff/pending, which CI prints;
+the datasheet's section 12 gives their figures. The wake with PRE held low, which CI does not
+run, met its 1 us budget in `make wake-nopre` (2026-12-25 02:27 UTC, commit 07fa13e, RC
+extraction): 81.6 ns at tt and 105.5 ns at ss_cold.
 
 | project row | budget | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
-| budget_power, supply power enabled (tt) | <= 10 mW | 9.66 mW | tt | | extraction |
-| budget_stage1_current | 4.25 to 5.75 mA | 5.71 mA | ff_hot | 4.59 to 5.71 mA | extraction |
-| budget_gain_worst, S21 | >= 13.5 dB | 20.64 dB | ss_hot | 20.64 to 23.02 dB | extraction |
-| budget_gain_ff_cold, S21 (ff_cold) | <= 24 dB | 23.02 dB | ff_cold | | extraction |
-| budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -12.15 dB | tt | | extraction |
-| budget_nf_tt, NF (tt) | <= 3.5 dB | 1.25 dB | tt | | extraction |
-| budget_nf, NF | <= 4.2 dB | 1.57 dB | ss_hot | 0.96 to 1.57 dB | extraction |
-| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 75.8 deg | tt | 75.8 to 87.6 deg | extraction |
-| budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.5 deg | ff_cold | 71.5 to 74.3 deg | extraction |
-| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 67.7 deg | ff_cold | 67.7 to 86.0 deg | extraction |
+| budget_power, supply power enabled (tt) | <= 10 mW | 9.32 mW | tt | | extraction |
+| budget_stage1_current | 4.25 to 5.75 mA | 4.34 mA | ss_cold | 4.34 to 5.40 mA | extraction |
+| budget_gain_worst, S21 | >= 13.5 dB | 20.25 dB | ss_hot | 20.25 to 22.22 dB | extraction |
+| budget_gain_ff_cold, S21 (ff_cold) | <= 24 dB | 22.22 dB | ff_cold | | extraction |
+| budget_gain_tt, S21 (tt) | 16 to 22 dB | 21.44 dB | tt | | extraction |
+| budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -13.61 dB | tt | | extraction |
+| budget_nf_tt, NF (tt) | <= 3.5 dB | 1.36 dB | tt | | extraction |
+| budget_nf, NF | <= 4.2 dB | 1.65 dB | ss_hot | 1.07 to 1.65 dB | extraction |
+| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 72.3 deg | ss_hot | 72.3 to 82.9 deg | extraction |
+| budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.6 deg | ff_cold | 71.6 to 74.4 deg | extraction |
+| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 71.5 deg | ss_hot | 71.5 to 79.2 deg | extraction |
+| budget_loop3_pre_pm, stage 2 loop, PRE high | >= 60 deg | 65.6 deg | ff_cold | 65.6 to 72.3 deg | extraction |
 | budget_loop1_gain, stage 1 loop DC gain | >= 20 dB | 23.5 dB | ff_hot | 23.5 to 33.3 dB | extraction |
 | budget_loop3_gain, stage 2 loop DC gain | >= 20 dB | 20.7 dB | ss_cold | 20.7 to 24.2 dB | extraction |
 | budget_headroom_x1, VDD - X1 | >= 170 mV | 193 mV | ss_cold | 193 to 693 mV | extraction |
 | budget_headroom_x3, VDD - X3 | >= 170 mV | 180 mV | ss_cold | 180 to 661 mV | extraction |
 | budget_pd_current, VDD + IREF | <= 2.5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
+| budget_wake, EN to 1 dB of final, 200 ns PRE pulse | <= 100 ns | 82.5 ns | ss_cold | 43.2 to 82.5 ns | extraction, kit buffers schematic |
+| budget_release, gain step at PRE's fall | <= 0.3 dB | 0.048 dB | ff_cold | 0.022 to 0.048 dB | extraction, kit buffers schematic |
 | budget_area, drawn core | <= 250,000 um2 | 45,643 um2 | | | layout |
 
 `signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF
-PASS: zero DRC errors in the kit's decks, LVS matched, and core_gain 20.64 to 23.02 dB over the
-five corners. The planted faults are caught: the stage-1 replica left at its old finger width
-fails the power row (14.90 mW at tt), the VCAS header wired to ENH instead of ENB fails the
-power-down row (234.7 to 484.2 uA), the PRE counter slip fails the sequencer bench (149
-failures), a via left out of the replica cascode's gate fails LVS, and Cvb drawn at the far end
-of VCAS's route, 130 ohm from M2's gate, fails the S11 row (-7.05 to -6.76 dB), which LVS cannot
-see.
+PASS: zero DRC errors in the kit's decks, LVS matched, the LEF abstract of `make lef` held to the
+layout by the lef check, and core_gain 20.25 to 22.22 dB over the five corners. The planted
+faults are caught: the stage-1 replica left at its old finger width fails the power row (14.07 mW
+at tt), the VCAS header wired to ENH instead of ENB fails the power-down row (234.8 to 484.4 uA),
+the PRE counter slip fails the sequencer bench (149 failures), a via left out of the replica
+cascode's gate fails LVS, and Cvb drawn at the far end of VCAS's route, 130 ohm from M2's gate,
+fails the project's budget_s11_tt row (-8.61 dB at tt against -12 dB), which LVS cannot see; on
+this match it leaves the locked S11 row met (doc/failures.md, 30).
 
 ### 3.2 The datasheet
 
@@ -188,7 +192,8 @@ The datasheet (doc/datasheet.md) gives the rest of the figures, each with its ru
 holds the RF, supply, replica headroom, wake-up, loop and mismatch figures at every corner
 (section 5), the wiring's cost against a capacitance-only extraction (5.5), the RF model of M1
 (5.6), the typical curves (6), the sequencer and its bench (7 and 9), the behavioural model (8),
-the layout (10), what is not met (12) and the run time of CI (13).
+the layout (10), the views for integration with the LEF abstract's pins (11), what is not met
+(12) and the run time of CI (13).
 
 The bias bench (bench/bias.sp with meas/bias_post.py) has no row of the specification, so
 `signoff run`, and with it CI, never runs it. Its settling figures are quoted in doc/crossings.md
@@ -199,16 +204,14 @@ c86e77c.
 
 The sign-off holds each figure to the locked limits in signoff/nilda.limits.toml (the macro, kind
 models, with the extracted core through its layout key) and signoff/nilda_core.limits.toml (the
-drawn core, kind analog, with DRC, LVS and extraction). Rows and parts not met or not built yet
-stand in signoff/pending, which CI prints. Every locked row is now met, and both runs end SIGNOFF
-PASS. The list holds, under keys of the project's own that hold no check of the sign-off: the
-on-chip Lg, which is later work; the own script for LU.b and the wide-metal spacing rules, which
-is not written because the sign-off's DRC runs the kit's deck that holds exactly those rules;
-the design budgets that are missed (the stage 2 and bias currents, S21 at tt, mu from 0.5 GHz,
-the stage 2 loop's margin with PRE high, the wiring's cost in S21, and the wake time and release
-step with the PRE pulse); and two budgets not yet measured on this core, the wake with PRE held
-low and the NF cost of the off precharge switches. The budgets that are met are the project's
-own budget_* rows (section 3.1).
+drawn core, kind analog, with DRC, LVS, extraction and the LEF abstract). Rows and parts not met
+or not built yet stand in signoff/pending, which CI prints. Every locked row is met, and both
+runs end SIGNOFF PASS. The list holds, under keys of the project's own that hold no check of the
+sign-off: the on-chip Lg, which is later work; the own script for LU.b and the wide-metal
+spacing rules, which is not written because the sign-off's DRC runs the kit's deck that holds
+exactly those rules; and the design budgets that are missed (the stage 2 and bias currents, mu
+from 0.5 GHz and the wiring's cost in S21). The budgets that are met are the project's own
+budget_* rows (section 3.1).
 
 ## 5. Files
 

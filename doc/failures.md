@@ -311,3 +311,12 @@ The fault that draws Cvb at the far end of VCAS's route read S11 -6.8 to -7.1 dB
 match and failed the locked -8 dB row. With the new match's margin it reads -8.06 to -8.84 dB
 (sp on a patched copy, 2026-12-25), which the locked row passes by 0.06 dB at ff_hot. It fails the project's S11 row
 at tt (at most -12 dB), which now names it; nothing in the design was changed to catch it.
+
+## 31. The model curves were set to a capacitance-only extraction
+
+design/nilda_curves.toml, the configuration of `make model-curves`, named the core's GDS but no
+parasitics key, so its bench would have simulated the sign-off's default, a capacitance-only
+extraction, after the locked limits had moved the macro's sign-off to resistance and
+capacitance; the datasheet's band and compression curves would have been drawn against a core
+that no row judges. It had not been run since that change. Its library now sets
+`parasitics = "rc"`, as the locked limits do.
