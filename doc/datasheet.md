@@ -384,7 +384,9 @@ The model's IIP3 meets the specification's stretch figure of -10 dBm at every co
 from a cubic that matches the transistors' 1 dB compression point; on the earlier core that put
 it between the extraction's two-tone figures at low drive and at -25 dBm a tone (section 5.1,
 earlier core), and the two-tone was not run again on this core. The band and compression
-comparison of section 6 is from `make model-curves` on the earlier core.
+comparison of section 6 is from `make model-curves` on the earlier core: on this core's RC
+extraction that run passed its 60-minute time-out in its two-tone deck and wrote nothing
+(2026-12-25 03:13 UTC, commit 07fa13e; doc/failures.md, 31).
 The model's gain and noise figure do not depend on frequency (section 6).
 
 The model is used as below, with the card of the corner wanted.
@@ -508,13 +510,15 @@ the first four are rows of their own.
 ## 13. Run time
 
 CI runs both configurations whole. `make test` prints the minutes of each run, one ngspice thread
-a run, from its start to the last write of its log. In the CI run of 2026-12-24 22:30 UTC
-(`.ci/run` on a clean clone of commit 2a1e0e2 with an empty HOME) the wake bench took 10.4 to
-11.1 minutes a corner (KLU in the transient decks), the model bench 2.6 to 2.8, the flow 1.0 on
-two threads, the rtl bench 0.2 and every other bench 2.2 or less a corner, mismatch samples
-included: 80.1 run-minutes for the macro and 0.7 for the drawn core. 257 unit tests passed, both
-runs ended SIGNOFF PASS, and the whole of `.ci/run` took 934 s. Commit 93afa7e, after it, adds
-the project's budget rows, two netlist comments and the fault patches' context to match; its CI
-run of 2026-12-24 22:52 UTC took 888 s and 76.3 run-minutes, 257 unit tests passed, both runs
-ended SIGNOFF PASS, and every locked row read the same to the digits quoted in this datasheet.
-The commits after 93afa7e change only documents.
+a run, from its start to the last write of its log. In the CI run of 2026-12-25 04:06 UTC
+(`.ci/run` on a clean clone of commit 9487f6e with an empty HOME, the machine's 8 cores shared
+with one other ngspice run for its first 7 minutes) the wake bench took 17.1 to 18.5 minutes a
+corner (KLU in the transient decks, the RC extraction), the model bench 4.4 to 5.1, the supply
+bench 1.8 to 2.3, the flow 1.2 on two threads, the rtl bench 0.3 and every other bench 1.5 or
+less a corner; the sp bench's 10 mismatch samples took 7.4 and the noise bench's 0.7 in all:
+142.1 run-minutes for the macro and 3.0 for the drawn core. 266 unit tests passed, both runs
+ended SIGNOFF PASS with every planted fault caught, and the whole of `.ci/run` took 1,723 s,
+within its 30 minutes. Every figure of the sign-off run quoted in this datasheet (the CI run of
+02:28 UTC, commit 07fa13e, whose design 9487f6e leaves unchanged) read the same in this run. That
+earlier run took 2,429 s and 222.5 run-minutes, with three wake runs outside CI sharing the
+cores. The commit after 9487f6e changes only documents.

@@ -320,3 +320,7 @@ extraction, after the locked limits had moved the macro's sign-off to resistance
 capacitance; the datasheet's band and compression curves would have been drawn against a core
 that no row judges. It had not been run since that change. Its library now sets
 `parasitics = "rc"`, as the locked limits do.
+With it set, `make model-curves` (2026-12-25 03:13 UTC, commit 07fa13e) ran past its bench's
+60-minute time-out in the two-tone deck (440 ns with a 5 ps step on the RC extraction), and
+nothing was written, so the band and compression curves of the datasheet stay from the earlier
+core. The two-tone deck's solver, record and step are to be chosen again for the RC extraction.
