@@ -59,25 +59,31 @@ def enable_edge(time, enable, vdd):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def period_sums(time, signals, tone):
-    """Per-period DFT terms at the tone, on a grid of whole periods ending at the record's end.
-
-    Each signal is resampled to SAMPLES_PERIOD points a period by linear
-    interpolation; both channels see the same interpolation loss, so it
-    cancels in the gain."""
+def period_grid(time, tone):
+    """Starts of the whole tone periods that end at the record's end, the period, and a grid of
+    SAMPLES_PERIOD points a period over them."""
     period = 1.0 / tone
     periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
     if periods < WINDOW_PERIODS:
         raise MeasurementError("record is shorter than one envelope window")
     start = time[-1] - periods * period
     grid = start + np.arange(periods * SAMPLES_PERIOD) * (period / SAMPLES_PERIOD)
+    return start + np.arange(periods) * period, period, grid
+
+
+def period_sums(time, signals, tone):
+    """Per-period DFT terms at the tone, on a grid of whole periods ending at the record's end.
+
+    Each signal is resampled to SAMPLES_PERIOD points a period by linear
+    interpolation; both channels see the same interpolation loss, so it
+    cancels in the gain."""
+    starts, period, grid = period_grid(time, tone)
     carrier = np.exp(-2j * np.pi * tone * grid)
     sums = []
     for signal in signals:
         resampled = np.interp(grid, time, signal)
-        terms = (resampled * carrier).reshape(periods, SAMPLES_PERIOD)
+        terms = (resampled * carrier).reshape(len(starts), SAMPLES_PERIOD)
         sums.append(2.0 * terms.mean(axis=1))
-    starts = start + np.arange(periods) * period
     return starts, period, sums
 
 
@@ -144,14 +150,9 @@ def measure_wake(time, enable, source, output, vdd, tone=TONE):
 
 def period_means(time, signal, tone):
     """Mean of the signal over each whole tone period, on the grid of period_sums."""
-    period = 1.0 / tone
-    periods = int(np.floor((time[-1] - time[0]) / period + 1e-9))
-    if periods < WINDOW_PERIODS:
-        raise MeasurementError("record is shorter than one envelope window")
-    start = time[-1] - periods * period
-    grid = start + np.arange(periods * SAMPLES_PERIOD) * (period / SAMPLES_PERIOD)
-    means = np.interp(grid, time, signal).reshape(periods, SAMPLES_PERIOD).mean(axis=1)
-    return start + np.arange(periods) * period, period, means
+    starts, period, grid = period_grid(time, tone)
+    means = np.interp(grid, time, signal).reshape(len(starts), SAMPLES_PERIOD).mean(axis=1)
+    return starts, period, means
 
 
 def gate_settle_ns(time, enable, gate, vdd, tone=TONE, band=GATE_BAND):

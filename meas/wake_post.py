@@ -12,6 +12,14 @@ from meas.wake import TONE, gate_settle_ns, measure_wake, read_wake_data, releas
 from meas.wrdata import read_wrdata
 
 
+def companion_record(name, time):
+    """The one signal of a record written beside wake.dat, on wake.dat's time scale."""
+    record_time, (signal,) = read_wrdata(run_folder() / name, 1, least_rows=3)
+    if not np.array_equal(record_time, time):
+        raise MeasurementError(f"{name} and wake.dat have different time scales")
+    return signal
+
+
 def main():
     parser = argparse.ArgumentParser(description="gain_db, t_wake_ns, G1's settle time and the PRE release step")
     parser.add_argument("--tone", type=float, default=TONE, help="tone frequency in Hz")
@@ -24,16 +32,12 @@ def main():
     print_figure("t_wake_ns", result.t_wake_ns)
 
     # G1's bias, the slowest node of the wake (its period mean within 2 mV of final)
-    gate_time, (gate,) = read_wrdata(run_folder() / "g1.dat", 1, least_rows=3)
-    if not np.array_equal(gate_time, time):
-        raise MeasurementError("g1.dat and wake.dat have different time scales")
+    gate = companion_record("g1.dat", time)
     print_figure("g1_settle_ns", gate_settle_ns(time, enable, gate, vdd, arguments.tone))
 
     # A sequencer that never pulses PRE leaves no release to measure: the
     # bench says so with pre_pulsed = 0 rather than a step.
-    pre_time, (pre,) = read_wrdata(run_folder() / "pre.dat", 1, least_rows=3)
-    if not np.array_equal(pre_time, time):
-        raise MeasurementError("pre.dat and wake.dat have different time scales")
+    pre = companion_record("pre.dat", time)
     pulsed = bool(np.any(pre >= vdd / 2))
     print_figure("pre_pulsed", int(pulsed))
     if pulsed:

@@ -155,13 +155,29 @@ def test_post_reads_wrdata_layout(settled_file):
     assert float(lines["g1_settle_ns"]) == pytest.approx(40 * math.log(0.1 / 2e-3), abs=0.5)
 
 
-def test_post_fails_without_pre_record(settled_file, tmp_path):
-    (tmp_path / "wake.dat").write_text(settled_file.read_text())
-    (tmp_path / "g1.dat").write_text((settled_file.parent / "g1.dat").read_text())
+@pytest.mark.parametrize("missing", ["pre.dat", "g1.dat"])
+def test_post_fails_without_a_companion_record(settled_file, tmp_path, missing):
+    for name in ("wake.dat", "pre.dat", "g1.dat"):
+        if name != missing:
+            (tmp_path / name).write_text((settled_file.parent / name).read_text())
     result = subprocess.run([sys.executable, "-m", "meas.wake_post"], cwd=ROOT, capture_output=True, text=True,
                             timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
     assert result.returncode != 0
-    assert "pre.dat" in result.stderr
+    assert missing in result.stderr
+
+
+@pytest.mark.parametrize("shifted", ["pre.dat", "g1.dat"])
+def test_post_fails_on_a_companion_record_of_another_time_scale(settled_file, tmp_path, shifted):
+    for name in ("wake.dat", "pre.dat", "g1.dat"):
+        text = (settled_file.parent / name).read_text()
+        if name == shifted:
+            time, signal = np.loadtxt(settled_file.parent / name, unpack=True)
+            text = "".join(f"{t + 1e-12:.8e} {v:.8e}\n" for t, v in zip(time, signal))
+        (tmp_path / name).write_text(text)
+    result = subprocess.run([sys.executable, "-m", "meas.wake_post"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert result.returncode != 0
+    assert f"{shifted} and wake.dat have different time scales" in result.stderr
 
 
 PRE_WIDTH = 200e-9
@@ -197,15 +213,6 @@ def test_release_step_ignores_a_pre_fall_before_en():
     early = np.where(time < EDGE / 2, VDD, pre)
     settled = settled_of(time, enable, pre, source, output)
     assert release_step(time, enable, early, source, output, VDD, settled, TONE) == pytest.approx(0.3, abs=0.01)
-
-
-def test_post_fails_without_gate_record(settled_file, tmp_path):
-    (tmp_path / "wake.dat").write_text(settled_file.read_text())
-    (tmp_path / "pre.dat").write_text((settled_file.parent / "pre.dat").read_text())
-    result = subprocess.run([sys.executable, "-m", "meas.wake_post"], cwd=ROOT, capture_output=True, text=True,
-                            timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
-    assert result.returncode != 0
-    assert "g1.dat" in result.stderr
 
 
 def gate_record(time, final, offset, tau, ripple=20e-3):
