@@ -521,4 +521,11 @@ ended SIGNOFF PASS with every planted fault caught, and the whole of `.ci/run` t
 within its 30 minutes. Every figure of the sign-off run quoted in this datasheet (the CI run of
 02:28 UTC, commit 07fa13e, whose design 9487f6e leaves unchanged) read the same in this run. That
 earlier run took 2,429 s and 222.5 run-minutes, with three wake runs outside CI sharing the
-cores. The commit after 9487f6e changes only documents.
+cores. Commit 7eb9dca after it changes only documents. Commit 3e03574 then gives meas.wake one
+period grid and the wake post one reader of its companion records, with two more unit tests; run
+again on the CI run's wake records it prints the same figures to every digit. Its CI run of
+2026-12-25 05:05 UTC (clean clone, empty HOME) passed 268 unit tests, ended SIGNOFF PASS on both
+configurations with every planted fault caught, and took 1,700 s and 141.4 run-minutes. Its
+figures differ from the sign-off run's from the fourth or fifth digit on, within the precision
+quoted here (t_wake at ss_cold 82.475 against 82.465 ns, for example): Magic numbered the
+extracted nodes of the same GDS differently. The commit after 3e03574 changes only documents.
