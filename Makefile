@@ -28,26 +28,33 @@ sim: $(SEQ_VVP) gds
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# what CI runs: every configuration whole, each bench's CPU time, then the
-# list of what is still open. The drawn-coil variants run beside the macro's
-# configuration (whose wake runs leave cores free), their logs printed after.
+# what CI runs: the unit tests, then every configuration whole. The macro's
+# configuration runs in front. The drawn core's, the two drawn-coil variants'
+# and the Lg cell's start beside it at the lowest priority (nice 19), so that
+# they take only the cores that the macro's runs leave idle and never slow its
+# wake decks; their logs are printed once all have ended. Then each bench's
+# run-minutes against its budget in bench/minutes.toml, then the list of what
+# is still open.
+MINUTES = bench/minutes.toml
 test: $(SEQ_VVP) gds lef coils
-	$(PYTHON) -m pytest -q tests
-	@status=0; rm -f build/coils_board.rc build/coils_onchip.rc; \
-	( signoff run $(COILS_CONFIG) > build/coils_board.log 2>&1; echo $$? > build/coils_board.rc; \
-	  signoff run $(COILS_CONFIG) -D lg=onchip > build/coils_onchip.log 2>&1; \
-	  echo $$? > build/coils_onchip.rc ) & coils=$$!; \
+	$(PYTHON) -m pytest -q -n 4 tests
+	@status=0; rm -f build/background_*; \
+	( nice -n 19 signoff run $(CORE_CONFIG) > build/background_core.log 2>&1; \
+	  echo $$? > build/background_core.rc ) & \
+	( nice -n 19 signoff run $(COILS_CONFIG) > build/background_board.log 2>&1; \
+	  echo $$? > build/background_board.rc ) & \
+	( nice -n 19 signoff run $(COILS_CONFIG) -D lg=onchip > build/background_onchip.log 2>&1; \
+	  echo $$? > build/background_onchip.rc ) & \
+	( nice -n 19 signoff run $(LG_CONFIG) > build/background_lg.log 2>&1; \
+	  echo $$? > build/background_lg.rc ) & \
 	signoff run $(CONFIG) || status=1; \
-	$(PYTHON) meas/cpu_table.py build/signoff/nilda || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
-	$(PYTHON) meas/cpu_table.py build/signoff/nilda_core || status=1; \
-	wait $$coils; \
-	for v in board onchip; do \
-	    cat build/coils_$$v.log; \
-	    test "$$(cat build/coils_$$v.rc 2>/dev/null)" = 0 || status=1; \
-	    $(PYTHON) meas/cpu_table.py build/signoff/nilda_coils-$$v || status=1; \
+	wait; \
+	for run in core board onchip lg; do \
+	    cat build/background_$$run.log; \
+	    test "$$(cat build/background_$$run.rc 2>/dev/null)" = 0 || status=1; \
 	done; \
-	signoff run $(LG_CONFIG) || status=1; \
+	$(PYTHON) meas/cpu_table.py --budget $(MINUTES) build/signoff/nilda build/signoff/nilda_core \
+	    build/signoff/nilda_coils-board build/signoff/nilda_coils-onchip || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -34,6 +34,11 @@ save v(en) v(pre) v(xdut.xcore.vcas) v(xdut.xcore.vg1) v(xdut.xcore.g1) v(xdut.x
 tran 0.1n 1.6u 0 0.2n
 linearize v(en) v(pre) v(xdut.xcore.vcas) v(xdut.xcore.vg1) v(xdut.xcore.g1) v(xdut.xcore.vg3) v(xdut.xcore.g3)
 wrdata bias.dat v(en) v(pre) v(xdut.xcore.vcas) v(xdut.xcore.vg1) v(xdut.xcore.g1) v(xdut.xcore.vg3) v(xdut.xcore.g3)
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 
 .end

@@ -61,5 +61,10 @@ let yim_lg = imag(-i(vlg))
 meas ac srf_lg when yim_lg=0 rise=1
 let lg_srf_ghz = srf_lg/1e9
 echo "lg_srf_ghz = $&lg_srf_ghz"
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 .end

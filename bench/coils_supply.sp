@@ -43,7 +43,7 @@ set num_threads=1
 save v(vdd) v(xdut.x1) v(xdut.x3) i(vmac) i(viref) @l.xdut.xrs.lp[i] @l.xdut.xro.lp[i]
 tran 1n 3u 0 2n
 
-* power-down: the last microsecond before EN
+* power-down: the last half microsecond before EN
 meas tran i_vdd_pd  avg i(vmac)     from=0.5u to=1u
 meas tran i_iref_pd avg i(viref)    from=0.5u to=1u
 * enabled: the last microsecond
@@ -69,5 +69,10 @@ echo "headroom_x3_mv = $&headroom_x3_mv"
 echo "i_stage1_ma = $&i_stage1_ma"
 echo "i_stage2_ma = $&i_stage2_ma"
 echo "i_bias_ma = $&i_bias_ma"
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 .end

@@ -82,6 +82,11 @@ alter @vt3[acmag]=0
 alter @it3[acmag]=1
 ac dec 50 1k 10g
 wrdata loop3_pre_i.dat real(v(fg3)) imag(v(fg3)) real(i(vt3)) imag(i(vt3))
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 
 .end

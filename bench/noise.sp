@@ -32,6 +32,11 @@ set num_threads=1
 noise v(out) vsrc lin 5 2.43g 2.47g
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 
 .end

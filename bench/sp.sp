@@ -33,6 +33,11 @@ wrs2p band.s2p
 * stability sweep, 5 MHz steps
 sp lin 1981 0.1g 10g
 wrs2p wide.s2p
+
+* this run's CPU seconds (user and system) for CI's run-minute table
+* (meas/cpu_table.py); $$ is ngspice's own process id
+set run_pid = $$
+echo "cpu_seconds = `ps h -o times -p $run_pid`"
 .endc
 
 .end

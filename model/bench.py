@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -245,6 +246,17 @@ def main():
     print_figure("model_t_wake_ns", model["t_wake_ns"])
     print_figure("model_level_gain_db", model["level_gain_db"])
     print_figure("model_nf_db", model["nf_db"])
+
+    # CPU seconds of the fit and of every simulation it ran, for CI's
+    # run-minute table (meas/cpu_table.py)
+    print_figure("cpu_seconds", cpu_seconds())
+
+
+def cpu_seconds():
+    """User and system seconds of this process and of the children it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

@@ -425,3 +425,47 @@ rows of the variants (signoff run of signoff/nilda_coils.toml, 2026-12-25 08:27 
 macro's own Rsr still copies 3.3 ohm, Ls's DC resistance before the match moved it to k 0.35
 (4.4 ohm); its stage 1 current is within its budget, and it is not re-picked here.
 
+
+## 42. CI over its 30 minutes: the wake deck's step was set by XSPICE, not by the tone
+
+A clean-clone CI run of 652850b took 2,055 s on 8 cores, over the 30-minute aim; the macro's wake
+deck alone was 21 to 22 run-minutes a corner, the longest single run and most of the total. The
+deck allowed a 10 ps step, but its log says why that limit did not bind: "Reducing trtol to 1 for
+xspice 'A' devices". ngspice tightens the truncation tolerance from 7 to 1 in any deck with
+XSPICE devices (the sequencer's d_cosim and its bridges), and with the tone on, the step held near
+7 ps (72,726 accepted and 20,603 rejected points in a 525 ns record at tt). So a coarser step
+limit bought nothing, and only the lead-in and the tolerance could shorten the run.
+
+Runs of the wake bench in copies of the tree (`signoff sim signoff/nilda.toml wake --samples 0`,
+RC extraction, 2026-12-25 13:25 to 14:14 UTC, eight runs side by side on the 8 cores, commit
+652850b with the deck edited as named; times from the command file to the log's last write):
+
+| deck | tt: gain, t_wake, release, time | ss_cold: gain, t_wake, release, time |
+|---|---|---|
+| as committed (wake at 100 ns, 0.6 us, 10 ps) | 21.373 dB, 57.053 ns, 0.0285 dB, 832 s | 21.171 dB, 82.466 ns, 0.0234 dB, 833 s |
+| wake request at 20 ns, 0.525 us | 21.373, 57.076, 0.0288, 788 s | 21.172, 82.474, 0.0234, 815 s |
+| the same, 20 ps step limit | 21.358, 57.007, 0.0288, 828 s | 21.154, 82.386, 0.0204, 842 s |
+| the same, 25 ps step limit | 21.357, 57.005, 0.0286, 793 s | 21.154, 82.406, 0.0210, 839 s |
+| 20 ns, 10 ps, trtol 20 (`.options trtol`) | 21.373, 57.076, 0.0288, 786 s | 21.171, 82.458, 0.0234, 789 s |
+| 20 ns, 10 ps, xtrtol 7 | 21.340, 57.067, 0.0284, 512 s | 21.122, 82.471, 0.0214, 514 s |
+| 20 ns, 20 ps, xtrtol 7 | no figures: Icarus stopped on "time reversal" at 280 ns | the same |
+| 20 ns, 10 ps, xtrtol 7, trapezoidal | 21.436, 57.088, 0.0288, 484 s | no figures: timestep too small at 92.5 ns |
+| **20 ns, 10 ps, xtrtol 3 (chosen)** | **21.352, 57.063, 0.0279, 576 s** | **21.140, 82.469, 0.0219, 585 s** |
+
+`.options trtol` changes nothing, since ngspice overrides it for XSPICE devices; `xtrtol` sets
+the value used with them. The chosen deck moves the settled gain by 0.021 dB at tt and 0.031 dB
+at ss_cold, t_wake by 0.010 and 0.003 ns and the release step by 0.0006 and 0.0015 dB, within
+the 0.05 dB, 1 ns and 0.02 dB allowed, and runs about 28% shorter. xtrtol 7 was shorter still,
+but its gain moved 0.049 dB at ss_cold, too near the 0.05 dB line. The trapezoidal rule read
+the gain 0.06 dB higher, within 0.01 dB of the sp bench's S21 at tt (21.445 dB): the gear rule's
+damping at these steps reads the settled gain 0.07 to 0.1 dB low. That bias stays, for the
+gear rule is the one that runs at every corner. The lead-in alone changed the figures by at
+most 0.03 ns and 0.001 dB.
+
+The supply deck held EN low for 4 us and read the enabled current from 5 to 6 us. With EN at
+1 us, the power-down current read from 0.5 to 1 us and the enabled current from 2 to 3 us, as
+the drawn-coil variants' supply deck already did, every figure reads the same to four digits at
+tt, ss_cold and ff_hot (`signoff sim signoff/nilda.toml supply`, 2026-12-25 13:48 to 14:02 UTC)
+but the power-down current at ss_cold, 0.11683 against 0.11647 nA (0.3%), and the power-down
+leakages at ss_cold, each under 1 pA apart; the runs took 134, 71 and 59 s against 212, 115 and
+102 s.
