@@ -2,7 +2,8 @@ NILDA design review findings
 ============================
 
 Four review rounds broke the plan, the first circuit, the signed-off macro and its RC-extracted
-successor, and a fifth the plan for drawing the coils (section 7); each finding below is
+successor, one the plan for drawing the coils (section 7), and a fifth the plan for the RF pads,
+the ESD clamps and CI's time (section 8); each finding below is
 given with its failing case, its severity, the fix (or the reason there is none) and the test or
 run that covers it, with its result. "Sign-off run" is ``signoff run signoff/nilda.toml`` of
 2026-12-24 03:40 UTC on the extracted core (Magic, capacitance only, commit 5fd6786), in which
@@ -446,6 +447,8 @@ The fourth round was held on the RC-extracted core that had every locked row met
 the wake budget it had given back. "The fourth round's CI run" is ``.ci/run`` on a clean clone of
 commit 07fa13e (2026-12-25 02:28 UTC, empty HOME), in which both configurations ended SIGNOFF
 PASS, the lef check applied and every planted fault was caught.
+L1 to L4 are the round's findings on the plan for the low-gain mode, which is not built yet; they
+stand open here with the fixes the plan gives.
 
 .. list-table::
    :header-rows: 1
@@ -505,6 +508,44 @@ PASS, the lef check applied and every planted fault was caught.
      - Stage 2 2.12 to 3.14 mA (-15% to +25%), bias branch 0.240 to 0.272 mA, mu from 0.5 GHz
        1.0037 to 1.0041, wiring 0.438 dB of S21 at tt: each listed. Loop 3 with PRE high 65.6
        to 72.3 deg. No import of model in meas/. Pass; the four budgets stay missed.
+   * - L1
+     - None of the listed gain-step topologies can meet the low-gain budget: matched, RFIN is
+       about 270 ohm in parallel with 0.5 pF behind the board Lg and G1 follows it through
+       Cin, so M1's drive falls at most 4.5 to 6.5 dB, against 8.7 dB for compression at
+       -10 dBm; steering or a tank de-Q leaves M1 at full drive, a shunt de-Q cannot reach
+       the S21 or compression lines, a passive bypass reads S21 below 0 dB.
+     - high
+     - None yet: the low-gain mode is not built. Its plan states the constraint, a hand
+       analysis and one sp and compression run of the chosen network at ss_hot and ff_cold
+       before anything is drawn.
+     - The recorded first run; the low-gain rows at every corner.
+     - Open: not built.
+   * - L2
+     - A mode change that moves a gate's DC level gets no precharge: the sequencer pulses PRE
+       only after a wake, so G1 would re-settle through Rb1 alone (45 ns a tau at tt).
+     - high
+     - None yet: the low-gain mode is not built. Its budget: G1, G3, VG1 and VG3 within 10 mV
+       of their DC levels across a mode change.
+     - The mode-change transient probing G1, and the DC levels from operating points.
+     - Open: not built.
+   * - L3
+     - The mode's transients would push CI past 30 minutes: a mode-change record and a
+       low-gain wake cost about one wake deck each a corner.
+     - medium
+     - One transient a corner (a wake with LOWGAIN high, then low, then high); CI's budget
+       (README 2.5, bench/minutes.toml) holds the mode's sp, noise, compression and DC-level
+       benches in its reserve, and the transient runs as a make target unless it fits in what
+       is left (section 8, T1).
+     - CI's printed run-minutes and whole time.
+     - The budget's reserve is in place; the mode is not built. Open.
+   * - L4
+     - The example planted slip (swapped control phases) would be caught by the normal-mode
+       rows, so it would show nothing of the low-gain rows.
+     - medium
+     - None yet: the planted slip is to act only with LOWGAIN high (for example the
+       attenuator resistor's value).
+     - The fault's entry fails a low-gain row while every normal row passes on the copy.
+     - Open: not built.
 
 7. Findings of the coils plan
 -----------------------------
@@ -592,3 +633,78 @@ through the coil bench (bench/coil.sp).
      - DRC clean; the check passes on the build (XOR with the rebuilt segments under 0.01% of
        each layer's area, 25 of 25 vias) and fails on every planted difference. SIGNOFF OPEN,
        with its three 'tool:' rows. Open (tool).
+
+8. Findings of the fifth round
+------------------------------
+
+The fifth round read the plan for the RF pads, ESD and CI's time by hand, with one DC run of the
+kit's rail clamp. "The CI run" is CI_RUN_T1. E1 to E5 are about the pads and the clamp on M1's
+gate, which are not built yet; they stand open with the fixes the plan gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - T1
+     - CI could not return under 30 minutes as planned: a clean-clone run of the drawn-coil
+       landing (commit 652850b) took 2,055 s and printed 238 run-minutes, the macro's wake deck
+       21 to 22 a corner while 16 ngspice processes shared the 8 cores, the unit tests 86 s and
+       the faults 353 s after the benches.
+     - medium
+     - The wake deck's step was held near 7 ps by ngspice's trtol of 1 for XSPICE devices, not
+       by its 10 ps limit: ``.options xtrtol=3`` and the wake request at 20 ns (EN near 80 ns,
+       not 155 ns) cut its run by about 28%, the gain, t_wake and release within 0.031 dB,
+       0.010 ns and 0.0015 dB at tt and ss_cold (doc/failures.md, 42); the supply deck's EN at
+       1 us; the drawn core's, the variants' and the Lg cell's configurations beside the
+       macro's at nice 19; the unit tests on four workers; every deck prints its CPU seconds
+       and ``make test`` prints each bench's run-minutes against bench/minutes.toml (200 in
+       all, 22 held for the low-gain mode's sp, noise, compression and DC-level benches).
+     - The wake and supply comparisons at tt and ss_cold (and ff_hot for the supply) of
+       doc/failures.md 42; tests/test_meas_cpu_table.py (CPU against wall time, a deck without
+       its CPU line, garbled lines, a bench without a budget, the bench over its budget flagged
+       in both orders); CI's printed run-minutes and whole time on a clean clone.
+     - CI_RESULT_T1
+   * - E1
+     - A rail clamp in the macro breaks the locked power-down row: the kit's nmoscl_2, simulated
+       with the thin-oxide card, drew 14.0 uA at ff, 85 C, 1.26 V against the locked 5 uA.
+     - high
+     - None yet: the pads are not built. The plan puts no clamp in the macro; the chip's
+       VDD-to-VSS clamp becomes an integration requirement in the datasheet.
+     - The supply bench at ff_hot with the pad cells in; the datasheet's integration section.
+     - Open: not built.
+   * - E2
+     - M1's gate oxide, not the pad, is the weak point in a zap: Cin passes 0.79 of a pad step
+       to G1, so G1-S1 would see about 7 V in a 2 kV HBM zap.
+     - high
+     - None yet: the secondary clamp (the kit's antenna diodes on G1) is not built.
+     - The HBM estimate's G1-S1 peak with the diodes in; S11 and NF rows held.
+     - Open: not built.
+   * - E3
+     - RFIN swings 0.27 V at -10 dBm, not 0.1 V, so a 1 uA diode row at the low-gain deck's top
+       level fails at the hot corners.
+     - medium
+     - None yet: the diode row is to sit at the normal compression deck's top level, and the
+       low-gain deck holds it at -5 dBm.
+     - The compression decks' printed diode current.
+     - Open: not built.
+   * - E4
+     - The kit's LVS deck writes ESD devices in another terminal order than the kit's
+       subcircuits, so a plain rename forward-biases a junction from VDD to VSS.
+     - medium
+     - None yet: the pad's extraction is to map the ports per device.
+     - A unit test on one known diode; the pad cell's LVS.
+     - Open: not built.
+   * - E5
+     - Substrate loss under an unshielded pad is invisible: the extraction ties its 40 fF to
+       VSS without loss, and the scaled substrate branch costs about 0.07 dB of NF.
+     - low
+     - None yet: the pad's netlist is to carry the scaled substrate branch, or a grounded
+       Metal1 shield is to be drawn under it.
+     - The noise row at every corner with the branch or shield in; the NF cost recorded.
+     - Open: not built.

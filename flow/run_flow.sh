@@ -30,10 +30,17 @@ cp "$flow_dir/config.mk" "$flow_dir/nilda_seq.sdc" \
 # Two threads at most, as other benches run beside this one. yosys-abc
 # writes its scratch files under TMPDIR, so the flow gets a folder of its own
 # in the work folder, emptied before each run.
+# Yosys keeps one yosys-abc process for many mappings and waits on its pipe
+# for a marker line that yosys-abc prints to stdout; built without readline,
+# yosys-abc may leave that line in its buffer, and both then wait on each other
+# at no CPU (seen once in CI, 2026-12-25, in the synthesis of this sequencer).
+# stdbuf makes the flow's standard output unbuffered, and every program the
+# flow starts inherits that, yosys-abc included.
 flow_tmp=$work_dir/tmp
 rm -rf "$flow_tmp"
 mkdir -p "$flow_tmp"
-if ! (cd "$work_dir" && TMPDIR=$flow_tmp make -f "$FLOW_HOME/Makefile" \
+command -v stdbuf >/dev/null || fail "stdbuf (coreutils) is not installed"
+if ! (cd "$work_dir" && TMPDIR=$flow_tmp stdbuf -o0 make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$design_dir/config.mk" WORK_HOME="$work_dir" \
         NUM_CORES=2 finish) > "$work_dir/flow.log" 2>&1; then
     tail -n 40 "$work_dir/flow.log" >&2

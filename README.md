@@ -69,11 +69,15 @@ Python in PYTHON_EXE and the folder that holds ihp-sg13g2 in PDK_ROOT. `.ci/run`
 
 `.ci/run` is what CI runs. It checks the tools and the two variables, installs the Python
 packages of requirements.txt in build/venv and calls `make test`. With the packages already
-installed, `make test` alone does the same: the unit tests, then `signoff run` whole on
-signoff/nilda.toml and on signoff/nilda_core.toml, on signoff/nilda_coils.toml for both of its
-variants (beside the macro's run, whose wake runs leave cores free) and on
-signoff/nilda_lgs.toml, with each run's minutes, then the list in signoff/pending. Each `signoff run` writes its report and every tool's log to
-build/signoff/NAME/ and takes minutes, so it is best started in the background.
+installed, `make test` alone does the same: the unit tests on four workers, then `signoff run`
+whole on every configuration. The macro's (signoff/nilda.toml) runs in front; the drawn core's
+(signoff/nilda_core.toml), the two drawn-coil variants' (signoff/nilda_coils.toml, board and
+on-chip Lg) and the Lg cell's (signoff/nilda_lgs.toml) start beside it at the lowest priority
+(`nice -n 19`), so that they fill the cores its runs leave idle and never slow its wake decks.
+Their logs are printed once all have ended, then the run-minutes of every bench against its
+budget (section 2.5), then the list in signoff/pending. Each `signoff run` writes its report and
+every tool's log to build/signoff/NAME/ and takes minutes, so it is best started in the
+background.
 
 ### 2.3 One bench at one corner
 
@@ -108,7 +112,7 @@ The Makefile's targets are listed below.
 | `make coils-png` | the variants' floorplan picture (layout/floorplan.py) |
 | `make sim` | runs every bench at the typical corner and prints its figures |
 | `make wiring` | sp and noise at tt on the RC extraction and on a capacitance-only one of the same GDS, side by side |
-| `make test` | the unit tests, then `signoff run` whole on every configuration, with each run's minutes (what CI runs) |
+| `make test` | the unit tests, then `signoff run` whole on every configuration, then each bench's run-minutes against its budget (what CI runs) |
 | `make signoff` | the `signoff run`s alone |
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
 | `make pre-nf` | sp and noise on the schematic at the five corners with and without the precharge path, side by side (outside CI) |
@@ -118,6 +122,37 @@ The Makefile's targets are listed below.
 | `make touchstone` | the extracted macro's S-parameters at each corner into build/touchstone |
 | `make plots`, `make layout-png` | the datasheet's curves and layout picture |
 | `make tables` | regenerates the sizing tables in size/tables |
+
+### 2.5 CI's time and its budget
+
+CI aims at 30 minutes on 8 cores. A run-minute is a minute of one thread: every deck that CI
+runs prints its own CPU seconds at its end (`cpu_seconds`, which ngspice reads from `ps`), the
+model bench those of its simulations, and the rtl and flow benches count by their wall time, so
+a run's figure holds however many runs shared the cores and at whatever priority. After the
+sign-off runs, `make test` prints each bench's run-minutes beside its budget from
+bench/minutes.toml (meas/cpu_table.py). A figure over its budget is printed as OVER BUDGET and
+fails nothing, since CPU time moves with the machine; a bench with no budget, a budgeted bench
+that did not run, or a deck run without its CPU line fails. The planted faults' runs are not in
+the table: they run after the macro's benches, two cores a fault, about CI_FAULTS_MIN minutes.
+
+CI_BUDGET_TABLE
+
+A bench that would take its configuration over its budget runs as a make target, with its
+results recorded, as the wake with PRE held low (`make wake-nopre`) and the board variant's wake
+(`make coils-wake`) do. The reserve holds the low-gain mode's sp, noise, compression and DC-level
+benches, five corners each. Its RF transient (a wake with LOWGAIN high, then a drop and a rise of
+LOWGAIN, with flat tails) is about twice the wake deck's record, about 100 run-minutes over the
+five corners, and does not fit in the 32 left: it becomes a make target unless its record is
+shortened.
+
+The wake deck was the longest run. ngspice tightens the truncation tolerance from 7 to 1 in a
+deck with XSPICE devices (the sequencer in d_cosim), which held its step near 7 ps whatever the
+step limit; `.options xtrtol=3` and a wake request at 20 ns in place of 100 ns cut its run by
+about 28% and move the settled gain by 0.021 dB at tt and 0.031 dB at ss_cold, t_wake by 0.010
+and 0.003 ns and the release step by 0.0006 and 0.0015 dB, within the 0.05 dB, 1 ns and 0.02 dB
+allowed; a coarser step limit saved nothing (doc/failures.md, 42, with every run). The supply
+deck's EN now rises at 1 us, not 4 us, as in the variants' deck: the same figures to four digits
+at tt, ss_cold and ff_hot but the power-down current at ss_cold (0.117 nA, within 0.3%).
 
 ## 3. Results
 
@@ -276,12 +311,12 @@ The folders of the repository hold the following.
 | folder | contents |
 |---|---|
 | netlist/ | one block a file: bias, stage1, tank, stage2, pd, core, spiral, top; netlist/coils/ the drawn coils' cells, the variants' core, tank, output stage and top, and the generated coil models, routes and couplings |
-| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; the variants' decks (coils_*, coil); board parts; the sequencer's d_cosim driver and its decks around the model |
+| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; the variants' decks (coils_*, coil); board parts; the sequencer's d_cosim driver and its decks around the model; minutes.toml, CI's run-minute budget |
 | model/ | the Verilog-A model, the model bench that fits it at each corner and times READY against it, the sequencer's d_cosim bench around it, and its long curves |
 | flow/ | the sequencer's ORFS configuration, SDC and flow script |
 | layout/ | the gdstk script of the core, its KLayout PCell helper, its plot and the Magic script of its LEF abstract; the coils' table and script, and the variants' floorplan picture |
 | rtl/ | the wake sequencer, its clock gate, its self-checking testbench and the script that runs it with the d_cosim bench |
-| meas/ | measurement code used by the benches' post scripts, and the run-time table |
+| meas/ | measurement code used by the benches' post scripts, and the run-minute table against its budget |
 | size/ | gm/ID, fT, Cgs and leakage tables, the coil one-port table, first sizes and Friis budget; the drawn coils' model (inductor.py) and netlist generator (coil_netlists.py) |
 | design/ | the design-time configurations: the crossings, the schematic-only benches and the model curves |
 | tests/ | unit tests, test cases and planted faults |

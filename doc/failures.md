@@ -469,3 +469,17 @@ tt, ss_cold and ff_hot (`signoff sim signoff/nilda.toml supply`, 2026-12-25 13:4
 but the power-down current at ss_cold, 0.11683 against 0.11647 nA (0.3%), and the power-down
 leakages at ss_cold, each under 1 pA apart; the runs took 134, 71 and 59 s against 212, 115 and
 102 s.
+
+## 43. The sequencer's flow hung in synthesis
+
+In a clean-clone CI run of 52656ed (2026-12-25 14:30 UTC) the flow bench stopped in Yosys's ABC
+pass: yosys waited on yosys-abc's output pipe and yosys-abc waited on its input, both at no CPU,
+for six minutes, until the yosys-abc process was ended by hand; the flow then failed and its three
+rows had no value. Yosys keeps one yosys-abc process for many mappings and waits for a marker
+line that yosys-abc prints after each; built without readline, yosys-abc may keep that line in
+its output buffer (a known fault of this pairing, reported against Yosys and the OpenROAD flow
+scripts). The same flow passed in three runs side by side just after, and in every CI run before.
+flow/run_flow.sh now runs the flow under `stdbuf -o0`, whose unbuffered standard output every
+program the flow starts inherits (yosys-abc's environment carries it, checked during a run);
+the flow's figures read the same to the last digit. A hang that still happened would end at the
+bench's time-out and fail the flow rows, not pass.
