@@ -27,21 +27,21 @@ cp "$flow_dir/config.mk" "$flow_dir/nilda_seq.sdc" \
     "$design_dir/"
 
 # flow
-# Two threads at most, as other benches run beside this one. yosys-abc
-# writes its scratch files under TMPDIR, so the flow gets a folder of its own
-# in the work folder, emptied before each run.
-# Yosys keeps one yosys-abc process for many mappings and waits on its pipe
-# for a marker line that yosys-abc prints to stdout; built without readline,
-# yosys-abc may leave that line in its buffer, and both then wait on each other
-# at no CPU (seen once in CI, 2026-12-25, in the synthesis of this sequencer).
-# stdbuf makes the flow's standard output unbuffered, and every program the
-# flow starts inherits that, yosys-abc included.
-flow_tmp=$work_dir/tmp
-rm -rf "$flow_tmp"
-mkdir -p "$flow_tmp"
-command -v stdbuf >/dev/null || fail "stdbuf (coreutils) is not installed"
-if ! (cd "$work_dir" && TMPDIR=$flow_tmp stdbuf -o0 make -f "$FLOW_HOME/Makefile" \
-        DESIGN_CONFIG="$design_dir/config.mk" WORK_HOME="$work_dir" \
+# Two threads at most, as other benches run beside this one.
+# Yosys keeps one yosys-abc process for its mappings and reads its answers
+# through a pipe; with some lengths of the paths that yosys-abc is given and
+# echoes, both wait on each other forever at no CPU (the flow's first ABC
+# mapping hung every time with TMPDIR at a work folder 46 characters long,
+# and passed at 47 and at 13). So every path the flow hands its tools has a
+# fixed length, whatever the project's folder: the flow runs in a folder of
+# mktemp's fixed-length name under /tmp, which holds yosys-abc's scratch
+# files and a link to the work folder, and is removed when the script ends.
+short=$(mktemp -d /tmp/nilda_flow.XXXXXX) || fail "no folder under /tmp"
+trap 'rm -rf "$short"' EXIT
+ln -s "$work_dir" "$short/w"
+mkdir "$short/tmp"
+if ! (cd "$short/w" && TMPDIR=$short/tmp make -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$short/w/design/config.mk" WORK_HOME="$short/w" \
         NUM_CORES=2 finish) > "$work_dir/flow.log" 2>&1; then
     tail -n 40 "$work_dir/flow.log" >&2
     fail "the flow failed, see $work_dir/flow.log"

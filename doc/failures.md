@@ -472,14 +472,20 @@ leakages at ss_cold, each under 1 pA apart; the runs took 134, 71 and 59 s again
 
 ## 43. The sequencer's flow hung in synthesis
 
-In a clean-clone CI run of 52656ed (2026-12-25 14:30 UTC) the flow bench stopped in Yosys's ABC
-pass: yosys waited on yosys-abc's output pipe and yosys-abc waited on its input, both at no CPU,
-for six minutes, until the yosys-abc process was ended by hand; the flow then failed and its three
-rows had no value. Yosys keeps one yosys-abc process for many mappings and waits for a marker
-line that yosys-abc prints after each; built without readline, yosys-abc may keep that line in
-its output buffer (a known fault of this pairing, reported against Yosys and the OpenROAD flow
-scripts). The same flow passed in three runs side by side just after, and in every CI run before.
-flow/run_flow.sh now runs the flow under `stdbuf -o0`, whose unbuffered standard output every
-program the flow starts inherits (yosys-abc's environment carries it, checked during a run);
-the flow's figures read the same to the last digit. A hang that still happened would end at the
-bench's time-out and fail the flow rows, not pass.
+In two clean-clone CI runs (2026-12-25 14:30 and 14:52 UTC, commits 52656ed and e07374a) the
+flow bench stopped in Yosys's first ABC mapping: yosys waited on yosys-abc's output pipe and
+yosys-abc waited in readline on its input, both at no CPU, until the yosys-abc process was ended
+by hand; the flow then failed and its three rows had no value. Yosys keeps one yosys-abc
+process for its mappings and talks to it through pipes, and whether the pair deadlocks depends
+on the length of the paths that yosys-abc is handed and echoes: the flow script set TMPDIR to a
+folder inside the run folder, and with that folder 46 characters long
+(/work/ciN/build/signoff/nilda/spec/flow/tt/tmp) the flow hung in each of four runs, while at 47
+and at 13 characters it passed in four. The first attempt, running the flow under
+`stdbuf -o0` so that yosys-abc's output was unbuffered (its environment carried it), hung the
+same way: the fault is not in yosys-abc's output buffer. flow/run_flow.sh now runs the flow in a
+folder of mktemp's fixed-length name under /tmp (/tmp/nilda_flow.XXXXXX), which holds TMPDIR and
+a link to the run folder that ORFS is given as its work folder, so every path the tools see has
+the same length wherever the project lies; it is removed when the script ends. At the lengths
+that hung, the flow now passes, with the same figures to the last digit (three runs side by
+side, 15:22 UTC). A hang that still happened would end at the bench's time-out and fail the
+flow rows, not pass.
