@@ -480,7 +480,7 @@ process for its mappings and talks to it through pipes, and whether the pair dea
 on the length of the paths that yosys-abc is handed and echoes: the flow script set TMPDIR to a
 folder inside the run folder, and with that folder 46 characters long
 (/work/ciN/build/signoff/nilda/spec/flow/tt/tmp) the flow hung in each of four runs, while at 47
-and at 13 characters it passed in four. The first attempt, running the flow under
+and at 13 characters it passed in six. The first attempt, running the flow under
 `stdbuf -o0` so that yosys-abc's output was unbuffered (its environment carried it), hung the
 same way: the fault is not in yosys-abc's output buffer. flow/run_flow.sh now runs the flow in a
 folder of mktemp's fixed-length name under /tmp (/tmp/nilda_flow.XXXXXX), which holds TMPDIR and
