@@ -638,7 +638,9 @@ through the coil bench (bench/coil.sp).
 ------------------------------
 
 The fifth round read the plan for the RF pads, ESD and CI's time by hand, with one DC run of the
-kit's rail clamp. "The CI run" is CI_RUN_T1. E1 to E5 are about the pads and the clamp on M1's
+kit's rail clamp. "The CI run" is ``.ci/run`` on a clean clone of commit dbb7281 (2026-12-25 15:16 UTC, empty
+HOME, 8 cores), in which the macro, the core and both drawn-coil variants ended SIGNOFF PASS with
+every planted fault caught. E1 to E5 are about the pads and the clamp on M1's
 gate, which are not built yet; they stand open with the fixes the plan gives.
 
 .. list-table::
@@ -669,7 +671,13 @@ gate, which are not built yet; they stand open with the fixes the plan gives.
        doc/failures.md 42; tests/test_meas_cpu_table.py (CPU against wall time, a deck without
        its CPU line, garbled lines, a bench without a budget, the bench over its budget flagged
        in both orders); CI's printed run-minutes and whole time on a clean clone.
-     - CI_RESULT_T1
+     - 1,104 s on a clean clone (2,055 s before), 119.8 run-minutes against the 200 budgeted:
+       the macro 92.5 (wake 9.7 to 10.2 a corner), the core 4.8, the variants 12.4 and 10.1;
+       the unit tests 35 s, the faults 181 s, the background runs ended before the macro's.
+       Every row held; against the CI run of 07fa13e the wake rows read 0.01 to 0.03 dB lower
+       in gain and t_wake the same at its quoted 0.1 ns. Two runs before it hung in the sequencer's
+       flow (a Yosys and yosys-abc deadlock at one path length), mended in flow/run_flow.sh
+       (doc/failures.md, 43). Pass.
    * - E1
      - A rail clamp in the macro breaks the locked power-down row: the kit's nmoscl_2, simulated
        with the thin-oxide card, drew 14.0 uA at ff, 85 C, 1.26 V against the locked 5 uA.

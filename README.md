@@ -133,16 +133,43 @@ sign-off runs, `make test` prints each bench's run-minutes beside its budget fro
 bench/minutes.toml (meas/cpu_table.py). A figure over its budget is printed as OVER BUDGET and
 fails nothing, since CPU time moves with the machine; a bench with no budget, a budgeted bench
 that did not run, or a deck run without its CPU line fails. The planted faults' runs are not in
-the table: they run after the macro's benches, two cores a fault, about CI_FAULTS_MIN minutes.
+the table: they run after the macro's benches, two cores a fault, about 3 minutes.
 
-CI_BUDGET_TABLE
+The CI run of 2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281 with an empty
+HOME, 8 cores) took 1,104 s, against 2,055 s for commit 652850b: 53 s for the venv, the builds
+and the 394 unit tests, 864 s for the macro's benches and 181 s for its four planted faults; the
+four configurations beside it had ended by then (the last, the board variant, 3 s before the
+macro). The macro's, the core's and both variants' runs ended SIGNOFF PASS, the Lg cell's
+SIGNOFF OPEN on its three 'tool:' rows. It printed 119.8 run-minutes:
+
+| configuration | bench | budget | CI run | a corner |
+|---|---|---|---|---|
+| nilda | wake | 60 | 49.5 | 9.7 to 10.2 |
+| nilda | model | 24 | 19.9 | 3.9 to 4.4 |
+| nilda | sp, 10 mismatch samples at tt included | 11 | 9.2 | 0.4 to 0.9; the samples 6.1 |
+| nilda | noise, 10 mismatch samples at tt included | 1.5 | 0.8 | 0.05 to 0.10; the samples 0.45 |
+| nilda | supply | 9 | 7.2 | 0.9 to 2.5 |
+| nilda | loops | 7 | 4.4 | 0.85 to 0.92 |
+| nilda | rtl (wall time) | 1 | 0.2 | one run |
+| nilda | flow (wall time, two threads) | 3 | 1.3 | one run |
+| nilda_core | sp | 6 | 4.8 | 0.8 to 1.3 |
+| nilda_coils-board | coil, sp, noise, supply | 0.5, 5, 1, 10 | 0.0, 4.0, 0.5, 7.9 | supply 1.3 to 2.3 |
+| nilda_coils-onchip | coil, sp, noise, supply | 0.5, 5, 1, 8 | 0.0, 3.7, 0.4, 6.0 | supply 1.1 to 1.3 |
+| reserve | low-gain sp, noise, compression, DC levels | 4, 1, 15, 2 | not built | |
+| left | | 24.5 | | |
+| total | | 200 | 119.8 | |
+
+The run held its figures against the budget's first figures, which were lower for the model
+(22), the supply (8) and the variants' sp (4), noise (0.5) and on-chip supply (7); it printed
+OVER BUDGET for the board variant's noise (0.55 against 0.5), and those budgets were raised
+after it. The Lg cell's configuration runs no bench.
 
 A bench that would take its configuration over its budget runs as a make target, with its
 results recorded, as the wake with PRE held low (`make wake-nopre`) and the board variant's wake
 (`make coils-wake`) do. The reserve holds the low-gain mode's sp, noise, compression and DC-level
 benches, five corners each. Its RF transient (a wake with LOWGAIN high, then a drop and a rise of
 LOWGAIN, with flat tails) is about twice the wake deck's record, about 100 run-minutes over the
-five corners, and does not fit in the 32 left: it becomes a make target unless its record is
+five corners, and does not fit in the 24.5 left: it becomes a make target unless its record is
 shortened.
 
 The wake deck was the longest run. ngspice tightens the truncation tolerance from 7 to 1 in a
@@ -159,8 +186,11 @@ at tt, ss_cold and ff_hot but the power-down current at ss_cold (0.117 nA, withi
 ### 3.1 The specification's rows
 
 The table below gives every locked row, and the project's own rows marked as such, from `signoff run signoff/nilda.toml` in the CI run of
-2026-12-25 02:28 UTC (`.ci/run` on a clean clone of commit 07fa13e with an empty HOME), which
-ended SIGNOFF PASS on both configurations. The core is simulated as extracted by Magic with its wiring resistance and
+2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281 with an empty HOME), which
+ended SIGNOFF PASS on the macro, the core and both drawn-coil variants. Its figures read as in
+the CI run of 02:28 UTC (commit 07fa13e) at the precision given, but for the rows of the wake
+bench, whose deck changed for CI's time (section 2.5): the settled gain reads 0.01 to 0.03 dB
+lower and the release step moves by 0.002 dB at most. The core is simulated as extracted by Magic with its wiring resistance and
 capacitance (`parasitics = "rc"`, as the lock sets it) in every bench. Power is locked at tt
 alone, as the specification states it. The source column names the netlist that the sign-off
 simulated. The wake bench, which gives the function and wake-up rows, also holds the kit's
@@ -169,8 +199,8 @@ schematic, although the core in them is the same extraction.
 
 | row | limit | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
-| function, wake bench gain at tt | >= 12 dB | 21.37 dB | tt | | extraction, kit buffers schematic |
-| function, every corner | >= 12 dB | 20.14 dB | ss_hot | 20.14 to 22.19 dB | extraction, kit buffers schematic |
+| function, wake bench gain at tt | >= 12 dB | 21.35 dB | tt | | extraction, kit buffers schematic |
+| function, every corner | >= 12 dB | 20.11 dB | ss_hot | 20.11 to 22.18 dB | extraction, kit buffers schematic |
 | gain, S21 at 2.45 GHz | >= 12 dB | 20.25 dB | ss_hot | 20.25 to 22.22 dB | extraction |
 | S11, 2.40 to 2.48 GHz | <= -8 dB | -12.17 dB | ff_hot | -14.51 to -12.17 dB | extraction |
 | stability, least mu 0.1 to 10 GHz | > 1 | 1.0037 | ss_hot | 1.0037 to 1.0041 | extraction |
@@ -209,9 +239,9 @@ extraction): 81.6 ns at tt and 105.5 ns at ss_cold.
 | budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -13.61 dB | tt | | extraction |
 | budget_nf_tt, NF (tt) | <= 3.5 dB | 1.36 dB | tt | | extraction |
 | budget_nf, NF | <= 4.2 dB | 1.65 dB | ss_hot | 1.07 to 1.65 dB | extraction |
-| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 72.3 deg | ss_hot | 72.3 to 82.8 deg | extraction (CI run of a82129b, the loops deck's Ls at k 0.35) |
+| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 72.3 deg | ss_hot | 72.3 to 82.8 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
 | budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.6 deg | ff_cold | 71.6 to 74.4 deg | extraction |
-| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 71.4 deg | ss_hot | 71.4 to 79.1 deg | extraction (CI run of a82129b, the loops deck's Ls at k 0.35) |
+| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 71.4 deg | ss_hot | 71.4 to 79.1 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
 | budget_loop3_pre_pm, stage 2 loop, PRE high | >= 60 deg | 65.6 deg | ff_cold | 65.6 to 72.3 deg | extraction |
 | budget_loop1_gain, stage 1 loop DC gain | >= 20 dB | 23.5 dB | ff_hot | 23.5 to 33.3 dB | extraction |
 | budget_loop3_gain, stage 2 loop DC gain | >= 20 dB | 20.7 dB | ss_cold | 20.7 to 24.2 dB | extraction |
@@ -219,7 +249,7 @@ extraction): 81.6 ns at tt and 105.5 ns at ss_cold.
 | budget_headroom_x3, VDD - X3 | >= 170 mV | 180 mV | ss_cold | 180 to 661 mV | extraction |
 | budget_pd_current, VDD + IREF | <= 2.5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
 | budget_wake, EN to 1 dB of final, 200 ns PRE pulse | <= 100 ns | 82.5 ns | ss_cold | 43.2 to 82.5 ns | extraction, kit buffers schematic |
-| budget_release, gain step at PRE's fall | <= 0.3 dB | 0.048 dB | ff_cold | 0.022 to 0.048 dB | extraction, kit buffers schematic |
+| budget_release, gain step at PRE's fall | <= 0.3 dB | 0.048 dB | ff_cold | 0.021 to 0.048 dB | extraction, kit buffers schematic |
 | budget_area, drawn core | <= 250,000 um2 | 45,643 um2 | | | layout |
 
 `signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF

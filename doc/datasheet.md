@@ -19,7 +19,7 @@ Every figure below names its run and its source. "Extraction" is the Magic-extra
 its wiring resistance and capacitance (as the locked limits set it), with the coils' pi model and
 the 150 fF pad estimate in the top cell; "model" is the Verilog-A model of section 8;
 "schematic" is the hand-written netlist. The sign-off run is `signoff run signoff/nilda.toml`
-inside the CI run of 2026-12-25 02:28 UTC (`.ci/run` on a clean clone of commit 07fa13e), which ended SIGNOFF PASS on both configurations; sections 1, 5 (but for 5.5
+inside the CI run of 2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281), which ended SIGNOFF PASS on the macro, the core and both drawn-coil variants. Its figures read as in the CI run of 02:28 UTC (commit 07fa13e, the design that dbb7281 leaves unchanged) at the precision given here, but for those of the wake bench, whose deck changed for CI's time (section 13): the settled gain reads 0.01 to 0.03 dB lower. Sections 1, 5 (but for 5.5
 and 5.6, which name their runs), 7, 8's per-corner figures, 10 and 11 are from it, and the curves
 of section 6 marked so. Figures marked "earlier core" are from the capacitance-only sign-off of
 commit 5fd6786 (2026-12-24 03:40 UTC) or the runs named beside them, on a core before it was
@@ -90,7 +90,7 @@ sign-off run (extraction). Min and max are the least and greatest corner, typ is
 | S22, worst over 2.40 to 2.48 GHz | -20.24 | -15.91 | -13.63 | dB | | sp |
 | stability, least mu 0.1 to 10 GHz | 1.0037 | 1.0039 | 1.0041 | | > 1 | sp |
 | noise figure | 1.07 | 1.36 | 1.65 | dB | <= 4.5 | noise |
-| transducer gain in transient, -40 dBm tone | 20.14 | 21.37 | 22.19 | dB | >= 12 | wake |
+| transducer gain in transient, -40 dBm tone | 20.11 | 21.35 | 22.18 | dB | >= 12 | wake |
 | input P1dB | -17.83 | -17.04 | -16.40 | dBm | | model bench, extraction |
 
 The least mu falls at 10 GHz at every corner, where the board's 8.2 nH Lg is nearly reactive;
@@ -157,9 +157,9 @@ tone period stays within 2 mV of its final value.
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|---|
 | t_wake, 200 ns PRE pulse | 57.1 | 72.2 | 82.5 | 46.9 | 43.2 | ns | <= 1000, stretch <= 300; budget 100 |
-| settled gain, -40 dBm tone | 21.37 | 20.14 | 21.17 | 22.19 | 21.27 | dB | >= 12 |
-| release step at PRE's fall | 0.029 | 0.022 | 0.023 | 0.048 | 0.041 | dB | budget 0.3 |
-| G1 within 2 mV of final | 74.9 | 98.5 | 113.7 | 60.3 | 58.6 | ns | |
+| settled gain, -40 dBm tone | 21.35 | 20.11 | 21.14 | 22.18 | 21.26 | dB | >= 12 |
+| release step at PRE's fall | 0.028 | 0.021 | 0.022 | 0.048 | 0.041 | dB | budget 0.3 |
+| G1 within 2 mV of final | 74.9 | 98.6 | 113.6 | 60.3 | 58.6 | ns | |
 
 The gain is within 1 dB while PRE is still high at every corner: the transmission gates sit
 behind 10 kohm resistors and never on an RF gate (section 7), so the release step is 0.05 dB at
@@ -173,7 +173,8 @@ RC extraction, a 1.7 us record) the macro woke in 81.6 ns at tt and 105.5 ns at 
 within 2 mV of final after 121.0 and 152.4 ns, against the 1 us budget for a wake without the
 pulse. The run prints the wake bench's rows too, and there the 100 ns budget_wake row, which is
 set for the pulse, reads missed at ss_cold; the release row has no value, as no PRE fell. Each
-such run takes about an hour of CPU a corner, which is why it stays out of CI.
+such run took about an hour of CPU a corner with the deck of that time, which is why it stays out
+of CI; it was not run again with the wake deck of section 13.
 
 ### 5.4 Bias loops and mismatch
 
@@ -522,42 +523,190 @@ the first four are rows of their own.
 
 ## 13. Run time
 
-CI runs every configuration whole. `make test` prints the minutes of each run, one ngspice thread
-a run, from its start to the last write of its log. In the CI run of 2026-12-25 04:06 UTC
-(`.ci/run` on a clean clone of commit 9487f6e with an empty HOME, the machine's 8 cores shared
-with one other ngspice run for its first 7 minutes) the wake bench took 17.1 to 18.5 minutes a
-corner (KLU in the transient decks, the RC extraction), the model bench 4.4 to 5.1, the supply
-bench 1.8 to 2.3, the flow 1.2 on two threads, the rtl bench 0.3 and every other bench 1.5 or
-less a corner; the sp bench's 10 mismatch samples took 7.4 and the noise bench's 0.7 in all:
-142.1 run-minutes for the macro and 3.0 for the drawn core. 266 unit tests passed, both runs
-ended SIGNOFF PASS with every planted fault caught, and the whole of `.ci/run` took 1,723 s,
-within its 30 minutes. Every figure of the sign-off run quoted in this datasheet (the CI run of
-02:28 UTC, commit 07fa13e, whose design 9487f6e leaves unchanged) read the same in this run. That
-earlier run took 2,429 s and 222.5 run-minutes, with three wake runs outside CI sharing the
-cores. Commit 7eb9dca after it changes only documents. Commit 3e03574 then gives meas.wake one
-period grid and the wake post one reader of its companion records, with two more unit tests; run
-again on the CI run's wake records it prints the same figures to every digit. Its CI run of
-2026-12-25 05:05 UTC (clean clone, empty HOME) passed 268 unit tests, ended SIGNOFF PASS on both
-configurations with every planted fault caught, and took 1,700 s and 141.4 run-minutes. Its
-figures differ from the sign-off run's from the fourth or fifth digit on, within the precision
-quoted here (t_wake at ss_cold 82.475 against 82.465 ns, for example): Magic numbered the
-extracted nodes of the same GDS differently. The commit after 3e03574 changes only documents.
+CI runs every configuration whole (README 2.2, 2.5). The macro's configuration runs in front; the
+drawn core's, both drawn-coil variants' and the Lg cell's start beside it at `nice -n 19`. Every
+deck that CI runs prints its own CPU seconds (`cpu_seconds`), the model bench those of its
+simulations, and `make test` prints each bench's run-minutes, one thread a run, beside its budget
+in bench/minutes.toml: 200 run-minutes in all, 22 of them held for the low-gain mode's sp, noise,
+compression and DC-level benches.
 
-With the drawn coils in, CI runs four more configurations: the two drawn-coil variants of
-signoff/nilda_coils.toml beside the macro's run (whose five wake runs leave three cores free
-for most of it), then the Lg cell's. In the CI run of 2026-12-25 07:33 UTC (`.ci/run` on a clean
-clone of commit a82129b with an empty HOME) the whole took 1,649 s: 143.3 run-minutes for the
-macro (wake 17.5 to 18.0 a corner), 2.8 for the core, 17.6 and 20.1 for the variants. The last CI
-run, of 2026-12-25 09:32 UTC (clean clone of commit 8ccd2d5, empty HOME), passed 374 unit
-tests; the macro's, the core's and both variants' runs ended SIGNOFF PASS with every planted
-fault caught, and the Lg cell's SIGNOFF OPEN on its three 'tool:' rows. It took 2,133 s, 5.5
-minutes over the 30-minute aim: the macro 176.2 run-minutes (wake 20.9 to 22.3 a corner), the
-core 3.6, the variants 18.7 and 22.1. The run before it (08:55 UTC, commit 1ba84f4, the variants'
-supply deck still at its longer record) took 2,059 s. In both, benches that did not change ran 40 to 100%
-longer a corner than at 07:33 (loops 2.2 to 2.9 against 1.0 to 1.3, the unit tests 98 against
-61 s before any simulation started), so the machine was busier; the variants' own 41 to 51
-run-minutes, run beside the macro's wake, cost about 5 minutes of the whole under that load. The
-variants' figures of section 14 read the same in the last run within 0.3% (the power-down
-current at ss_cold, 0.116 nA) and to the quoted precision everywhere, and the macro's as the
-sign-off run's but for the stage 1 loop margins of section 5.4, whose deck changed
-(doc/failures.md 40).
+In the CI run of 2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281 with an
+empty HOME, 8 cores) 394 unit tests passed on four workers; the macro's, the core's and both
+variants' runs ended SIGNOFF PASS with every planted fault caught, and the Lg cell's SIGNOFF
+OPEN on its three 'tool:' rows. The whole took 1,104 s: 53 s for the venv, the builds and the
+unit tests, 864 s for the macro's benches and 181 s for its four faults, with the other four
+configurations ended within that time. It printed 119.8 run-minutes: the macro 92.5 (wake 9.7
+to 10.2 a corner, model 3.9 to 4.4, supply 0.9 to 2.5, sp 0.4 to 0.9 and its 10 mismatch
+samples 6.1, loops 0.85 to 0.92, noise under 0.1 and its samples 0.45, the flow 1.3 and the rtl
+bench 0.2 by their wall time), the core 4.8, the board-Lg variant 12.4 and the on-chip variant
+10.1.
+
+The clean-clone run of commit 652850b took 2,055 s and printed 238 run-minutes, counted then from
+each run's start to the last write of its log, so that the runs that shared a core counted its
+waits: its wake deck read 21 to 22 a corner while 16 ngspice processes shared the 8 cores. The
+wake deck is now shorter by about 28% a corner: ngspice sets the truncation tolerance to 1 in a
+deck with XSPICE devices, which held the step near 7 ps, and the deck now sets it to 3
+(`xtrtol`) and raises the wake request at 20 ns rather than 100 ns. At tt and ss_cold this moves
+the settled gain by 0.021 and 0.031 dB, t_wake by 0.010 and 0.003 ns and the release step by
+0.0006 and 0.0015 dB (doc/failures.md, 42, with each deck tried). The supply deck's EN now rises
+at 1 us rather than 4 us, with the same figures to four digits at tt, ss_cold and ff_hot but the
+power-down current at ss_cold (0.117 nA, within 0.3%). Two runs on the way hung in the
+sequencer's flow, where Yosys and yosys-abc deadlocked at one length of the run folder's path;
+the flow now runs in a folder of fixed-length name under /tmp (doc/failures.md, 43).
+
+Outside CI, on purpose: `make wake-nopre` (about an hour of CPU a corner with the deck before
+xtrtol), `make coils-wake`, `make model-curves`, `make crossings`, `make ron`, `make pre-nf`
+and `make wiring`, each recorded with its run where the documents quote it.
+
+## 14. Drawn coils and the on-chip Lg (variants)
+
+The macro of sections 1 to 13 is signed off with the specification's model of a shielded spiral
+for Ls, Ld and Lo and with Lg on the board. Each of its coils also exists as a drawn cell, with a
+model computed from the drawn geometry, and two variants of the macro use them: the drawn Ls, Ld
+and Lo with the board's Lg, and the same with a drawn Lg on chip behind the RFIN pad. Both are
+signed off in signoff/nilda_coils.toml on the specification's S21, S11, NF, stability, power
+and power-down limits as the project's own rows, at every corner, with the variants' core
+extracted with its wiring resistance. The figures of this section are from "the coils runs":
+`signoff run signoff/nilda_coils.toml` (board Lg, 2026-12-25 08:27 UTC) and `signoff run
+signoff/nilda_coils.toml -D lg=onchip` (08:30 UTC) on the sources of commit bde0cb1, both
+SIGNOFF PASS, unless another run is named. The coils and their models are unchanged since
+commit a6e9e1b.
+
+### 14.1 The coils
+
+Ls, Ld and Lo are the kit's inductor2 PCell (octagonal TopMetal2 winding, TopMetal1 underpass,
+no shield). The Lg is a dual-layer octagon drawn by layout/coils.py: TopMetal2 winds in, a
+5 x 5 TopVia2 array drops at the centre, and TopMetal1 winds out under it in the same sense, so
+that both leads leave at the outer edge. Each is a cell of its own with an open ring of
+substrate ties. The figures are the model's (size/inductor.py: Greenhouse sum of Grover's
+partial inductances over the drawn segments; sheet resistance of the kit's typical ITF with the
+skin effect, current crowding of the inner turns after Kuhn and Ibrahim, and the TopVia2
+groups; capacitance over the ITF's stack; the substrate at 50 ohm cm, from the kit's EM test
+case of an octagonal coil; aluminium's temperature coefficient, as the ITF gives none), one-port
+at 2.45 GHz with M and the substrate grounded, by the coil bench at tt (model, on the drawn
+segments; size/tables/drawn_coils.txt gives the same from the model directly). Q at 85 C and
+-40 C is from the same bench at ss_hot and ss_cold.
+
+| coil | geometry | L at 2.45 GHz | Q (tt, 85 C, -40 C) | R DC / 2.45 GHz | self-resonance | cell |
+|---|---|---|---|---|---|---|
+| Ls | inductor2, w 10 um, s 2.1 um, d 146 um, 2 turns | 1.30 nH | 8.0, 7.1, 9.5 | 1.69 / 2.38 ohm | 32.5 GHz | 260 x 270 um |
+| Ld | inductor2, w 6 um, s 2.1 um, d 112 um, 4 turns | 3.73 nH | 7.7, 6.8, 9.0 | 5.01 / 6.49 ohm | 15.1 GHz | 243 x 253 um |
+| Lo | inductor2, w 8 um, s 2.1 um, d 134 um, 4 turns | 4.52 nH | 8.9, 8.1, 10.2 | 4.19 / 6.19 ohm | 12.3 GHz | 281 x 291 um |
+| Lg | dual layer, w 10 um, s 2.5 um, 240 um outer, 2.5 turns a layer | 9.83 nH | 9.1, 8.4, 10.1 | 5.09 / 7.59 ohm | 6.1 GHz | 310 x 320 um |
+
+The specified coil's one-port Q is 4.16 at 3.7 nH (section 5); the drawn coils read 7 to 10. The
+Lg's self-resonance lies inside the stability sweep: a dual-layer winding of this inductance
+cannot be put above 12 GHz (its two layers are 2.8 um apart), so the on-chip variant holds the
+stability row through it. The Lg's inductance at 2.45 GHz (9.83 nH) is above its DC value
+(8.26 nH) for the same reason.
+
+Each coil cell is clean in the kit's DRC. Ls, Ld and Lo match in the kit's LVS as
+`XL1 P M VSS inductor2 w=... s=... d=... nr_r=...`, and their extraction is the project's own
+(make coils): the model's instance with its winding's capacitance and substrate branch written
+as the cell's wiring, since Magic extracts no inductance. The Lg has no device in the kit: its
+LVS, its extraction and a bench of its own cell stand open as 'tool:' rows (section 12), the
+variants simulate it from its schematic model, and `layout/coils.py --check` compares the drawn
+metal and vias with the segments the model is computed from (XOR under 0.01% of each layer's
+area, 25 of 25 vias; make coils at commit a6e9e1b).
+
+### 14.2 Floorplan, routes and couplings
+
+The picture below (`make coils-png`, commit a6e9e1b) shows the variants' floorplan: the
+variants' core at the bottom, Lg, Ls, Ld and Lo from west to east above it, and each coil's
+TopMetal2 routes, 10 um wide, from its leads to the core's ports. The routes are modelled, not
+drawn as a cell: netlist/coils/routes.sp gives each its resistance, partial inductance, mutual
+with its pair and capacitance (size/coil_netlists.py); Lo's P route crosses its M route once,
+on TopMetal1, which is not modelled.
+
+![floorplan of the drawn-coil variants](img/nilda_coils_floorplan.png)
+
+| coil | routes (P, M) | route R at 2.45 GHz | route L, each |
+|---|---|---|---|
+| Ls | 71, 71 um | 0.08, 0.08 ohm | 0.04, 0.04 nH |
+| Ld | 296, 296 um | 0.34, 0.34 ohm | 0.22, 0.22 nH |
+| Lo | 448, 580 um | 0.51, 0.66 ohm | 0.38, 0.53 nH |
+| Lg | none (pad at its lead), 352 um | 0.40 ohm | 0.27 nH |
+
+The windings' couplings are computed from their drawn segments at their places and stand as K
+lines in the variants' decks. Lo is 342 um from Ls and 613 um from the Lg.
+
+| pair | winding distance | mutual | k |
+|---|---|---|---|
+| Ls-Ld | 81 um | -23.4 pH | -0.0116 |
+| Ld-Lo | 88 um | -41.3 pH | -0.0111 |
+| Ls-Lg | 80 um | -40.8 pH | -0.0132 |
+| Ls-Lo | 342 um | -3.1 pH | -0.0014 |
+| Ld-Lg | 352 um | -7.6 pH | -0.0015 |
+| Lo-Lg | 613 um | -3.2 pH | -0.0006 |
+
+At tt the couplings raise S21 by 0.22 dB (board Lg) and 0.43 dB (on-chip Lg), and S12 at
+2.45 GHz reads -51.9 and -50.8 dB with them against -54.5 and -55.5 dB without (sp at tt on a
+copy of commit bde0cb1 with the K lines removed, `signoff sim`, 2026-12-25 08:37 UTC; the
+macro reads -53.9 dB).
+
+### 14.3 The variants at every corner
+
+The macro's column repeats its sign-off run (section 5); the variants' are the coils runs.
+Each variant has its own core: the macro's, with Cd 0.50 pF (0.63 pF), Rd 184 ohm (481 ohm)
+and Co 660 fF (875 fF) re-picked for the drawn Ld and Lo, and the stage 1 replica's Rsr at 93
+ohm (167 ohm) for the drawn Ls's 1.85 ohm of DC resistance (netlist/coils/nilda_tank.sp,
+nilda_stage2.sp and nilda_bias.sp; doc/failures.md 37 and 41), 44,774 um2 drawn.
+
+| figure | corner | macro (specified coils, board Lg) | drawn coils, board Lg | drawn coils, Lg on chip |
+|---|---|---|---|---|
+| S21 at 2.45 GHz | tt | 21.44 dB | 21.76 dB | 21.00 dB |
+| | ss_hot | 20.25 dB | 20.36 dB | 19.55 dB |
+| | ss_cold | 21.28 dB | 22.88 dB | 22.30 dB |
+| | ff_cold | 22.22 dB | 22.81 dB | 22.15 dB |
+| | ff_hot | 21.30 dB | 20.48 dB | 19.59 dB |
+| S11, worst 2.40 to 2.48 GHz | tt | -13.61 dB | -14.03 dB | -14.02 dB |
+| | ss_hot | -13.73 dB | -13.85 dB | -14.38 dB |
+| | ss_cold | -14.51 dB | -15.39 dB | -14.88 dB |
+| | ff_cold | -12.85 dB | -13.40 dB | -13.66 dB |
+| | ff_hot | -12.17 dB | -12.19 dB | -13.05 dB |
+| NF at 2.45 GHz | tt | 1.36 dB | 1.40 dB | 2.43 dB |
+| | ss_hot | 1.65 dB | 1.73 dB | 2.97 dB |
+| | ss_cold | 1.08 dB | 1.05 dB | 1.80 dB |
+| | ff_cold | 1.07 dB | 1.06 dB | 1.84 dB |
+| | ff_hot | 1.63 dB | 1.74 dB | 2.99 dB |
+| least mu, 0.1 to 10 GHz | all | 1.0037 to 1.0041 | 1.0035 to 1.0039 | 1.0085 to 1.0087 |
+| S22 at 2.45 GHz | all | -20.24 to -13.64 dB | -14.44 to -10.62 dB | -14.53 to -10.55 dB |
+| stage 1 current | all | 4.34 to 5.40 mA | 4.68 to 5.62 mA | 4.68 to 5.62 mA |
+| stage 2 current | all | 2.12 to 3.14 mA | 2.14 to 3.17 mA | 2.14 to 3.17 mA |
+| supply power enabled | tt | 9.32 mW | 9.67 mW | 9.67 mW |
+| power-down current | worst (ff_hot) | 0.63 uA | 0.63 uA | 0.63 uA |
+
+Every row of the variants holds at every corner (limits: S21 at least 12 dB, S11 at most -8 dB,
+NF at most 4.5 dB, mu above 1, 12 mW at tt, 5 uA), and so do the macro's design budgets that the
+variants' benches print, which are rows of the variants too (budget_*: power, stage 1 current,
+S21, S11 at tt, NF, headroom, power-down current). Stage 2's current and mu from 0.5 GHz miss
+their budgets as the macro's do (section 12).
+
+### 14.4 The on-chip Lg's noise cost
+
+NF with the drawn Lg on chip less NF with the board's Lg (Q 40), both with the drawn Ls, Ld and
+Lo, from the coils runs:
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF cost of the on-chip Lg | 1.03 dB | 1.23 dB | 0.75 dB | 0.77 dB | 1.26 dB |
+
+The Lg's series resistance at 2.45 GHz (7.6 ohm in the model, 8.4 to 10.1 of Q over
+temperature) and its route (0.4 ohm) sit in series with the 50 ohm source ahead of M1, and with
+the pad at the source the series branch needs a larger Lg (9.8 nH) than the board's 8.2 nH.
+
+### 14.5 Wake-up of the board-Lg variant
+
+`make coils-wake` runs the wake bench once at tt around the drawn coils and their couplings with
+the board's Lg (2026-12-25 08:37 UTC, commit bde0cb1; outside CI, about 14 CPU-minutes): EN to
+within 1 dB of final gain in 55.6 ns (the macro: 57.1 ns), settled transducer gain 21.70 dB at
+-40 dBm, G1 within 2 mV of final 76.2 ns after EN, and a step of 0.027 dB at PRE's fall. The
+on-chip variant's wake-up was not run.
+
+### 14.6 What the variants leave open
+
+- The Lg's LVS, extraction and own bench ('tool:' rows nilda_lgs:lvs, :pex and :spec in
+  signoff/pending); its geometry comparison stands in (14.1).
+- The routes between the coils and the core are modelled, not drawn, and the floorplan is no
+  signed-off cell; the couplings between the routes and the windings are not modelled.
+- The on-chip variant's wake-up, and the variants' loops, bias and model benches, were not run.
