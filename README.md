@@ -162,7 +162,10 @@ SIGNOFF OPEN on its three 'tool:' rows. It printed 119.8 run-minutes:
 The run held its figures against the budget's first figures, which were lower for the model
 (22), the supply (8) and the variants' sp (4), noise (0.5) and on-chip supply (7); it printed
 OVER BUDGET for the board variant's noise (0.55 against 0.5), and those budgets were raised
-after it. The Lg cell's configuration runs no bench.
+after it. The Lg cell's configuration runs no bench. The CI run of commit c0c5c54 (2026-12-25
+15:38 UTC, clean clone, empty HOME), which holds these budgets and changes only documents
+besides, took 1,133 s with the same verdicts and printed 122.4 run-minutes (wake 10.1 to 10.5 a
+corner), none over its budget.
 
 A bench that would take its configuration over its budget runs as a make target, with its
 results recorded, as the wake with PRE held low (`make wake-nopre`) and the board variant's wake

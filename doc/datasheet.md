@@ -539,7 +539,9 @@ configurations ended within that time. It printed 119.8 run-minutes: the macro 9
 to 10.2 a corner, model 3.9 to 4.4, supply 0.9 to 2.5, sp 0.4 to 0.9 and its 10 mismatch
 samples 6.1, loops 0.85 to 0.92, noise under 0.1 and its samples 0.45, the flow 1.3 and the rtl
 bench 0.2 by their wall time), the core 4.8, the board-Lg variant 12.4 and the on-chip variant
-10.1.
+10.1. The CI run of commit c0c5c54 (15:38 UTC, clean clone, empty HOME), with the budgets as
+they now stand and otherwise documents only, took 1,133 s with the same verdicts and 122.4
+run-minutes, none over its budget.
 
 The clean-clone run of commit 652850b took 2,055 s and printed 238 run-minutes, counted then from
 each run's start to the last write of its log, so that the runs that shared a core counted its
