@@ -669,7 +669,7 @@ gate, which are not built yet; they stand open with the fixes the plan gives.
        all, 22 held for the low-gain mode's sp, noise, compression and DC-level benches).
      - The wake and supply comparisons at tt and ss_cold (and ff_hot for the supply) of
        doc/failures.md 42; tests/test_meas_cpu_table.py (CPU against wall time, a deck without
-       its CPU line, garbled lines, a bench without a budget, the bench over its budget flagged
+       its CPU line, garbled lines, a second CPU line, a bench without a budget, the bench over its budget flagged
        in both orders); CI's printed run-minutes and whole time on a clean clone.
      - 1,104 s on a clean clone (2,055 s before), 119.8 run-minutes against the 200 budgeted:
        the macro 92.5 (wake 9.7 to 10.2 a corner), the core 4.8, the variants 12.4 and 10.1;

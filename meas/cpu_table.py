@@ -10,7 +10,8 @@
 # priority. A command bench that prints no cpu_seconds (the rtl bench, the
 # flow) counts by its wall time, from its command file (command.log.cmd,
 # written as it starts) to the last write of its log, and is marked so. A deck
-# run without the line (a deck that lost it, or a run that broke off) fails.
+# run without the line (a deck that lost it, or a run that broke off) fails,
+# and so does a run that printed it twice.
 # Mismatch samples are summed a corner.
 #
 # With --budget, each bench's sum over its corners and samples is printed
@@ -52,7 +53,7 @@ def run_seconds(folder, log="run.log"):
 
 
 def cpu_seconds(folder, log="run.log"):
-    """The CPU seconds a run printed, summed over its cpu_seconds lines; None if it printed none."""
+    """The CPU seconds a run printed on its one cpu_seconds line; None if it printed none."""
     path = Path(folder) / log
     try:
         text = path.read_text(errors="replace")
@@ -61,16 +62,15 @@ def cpu_seconds(folder, log="run.log"):
     found = CPU.findall(text)
     if not found:
         return None
-    total = 0.0
-    for value in found:
-        try:
-            seconds = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: cpu_seconds is not a number: {value.strip()!r}") from None
-        if not seconds >= 0:
-            raise MeasurementError(f"{path}: cpu_seconds is negative or not finite: {value.strip()!r}")
-        total += seconds
-    return total
+    if len(found) > 1:
+        raise MeasurementError(f"{path}: {len(found)} cpu_seconds lines, where a run prints one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: cpu_seconds is not a number: {found[0].strip()!r}") from None
+    if not seconds >= 0:
+        raise MeasurementError(f"{path}: cpu_seconds is negative or not finite: {found[0].strip()!r}")
+    return seconds
 
 
 def run_minutes(folder, log):
@@ -133,26 +133,20 @@ def read_budget(path):
     return {"total": float(total), "configs": configs, "reserve": reserve}
 
 
-def bench_sums(table):
-    """{bench: (minutes over every run, any run by wall time)}."""
-    return {bench: (sum(minutes for minutes, _, _ in runs.values()), any(wall for _, _, wall in runs.values()))
-            for bench, runs in table.items()}
-
-
 def check_budget(config, table, budget):
-    """[(bench, minutes, budgeted, by_wall)] of one configuration's run; a bench without a budget,
-    or a budgeted bench that did not run, fails."""
+    """{bench: (minutes over all its runs, budget)} of one configuration's run; a bench without a
+    budget, or a budgeted bench that did not run, fails."""
     if config not in budget["configs"]:
         raise MeasurementError(f"the budget has no [{config}]")
     budgeted = budget["configs"][config]
-    sums = bench_sums(table)
-    unbudgeted = sorted(set(sums) - set(budgeted))
+    unbudgeted = sorted(set(table) - set(budgeted))
     if unbudgeted:
         raise MeasurementError(f"[{config}] has no budget for {', '.join(unbudgeted)}")
-    missing = sorted(set(budgeted) - set(sums))
+    missing = sorted(set(budgeted) - set(table))
     if missing:
         raise MeasurementError(f"[{config}] budgets {', '.join(missing)}, which did not run")
-    return [(bench, sums[bench][0], budgeted[bench], sums[bench][1]) for bench in sorted(sums)]
+    return {bench: (sum(minutes for minutes, _, _ in runs.values()), budgeted[bench])
+            for bench, runs in table.items()}
 
 
 def print_table(config, table, budget=None):
@@ -169,7 +163,7 @@ def print_table(config, table, budget=None):
             total += minutes
         line = f"{bench:8s} " + ", ".join(cells)
         if rows:
-            _, summed, budgeted, _ = next(row for row in rows if row[0] == bench)
+            summed, budgeted = rows[bench]
             over = "  OVER BUDGET" if summed > budgeted else ""
             line += f"  | {summed:.1f} of {budgeted:g}{over}"
         print(line)

@@ -92,10 +92,12 @@ def test_a_garbled_cpu_line_fails(tmp_path, value):
         cpu_seconds(path)
 
 
-def test_several_cpu_lines_are_summed(tmp_path):
+def test_a_second_cpu_line_fails(tmp_path):
+    # a run prints its CPU once; a second line would count a run twice
     path = make_run(tmp_path, "model", "tt", 10.0, name="command.log")
     (path / "command.log").write_text("cpu_seconds = 12\nx = 1\ncpu_seconds = 30.5\n")
-    assert cpu_seconds(path, "command.log") == pytest.approx(42.5)
+    with pytest.raises(MeasurementError, match="2 cpu_seconds lines"):
+        cpu_seconds(path, "command.log")
 
 
 def test_a_command_without_its_log_fails(tmp_path):
@@ -177,8 +179,7 @@ def test_the_bench_over_its_budget_is_the_one_flagged(tmp_path, wake, sp, over):
     run = tmp_path / "nilda"
     make_run(run, "wake", "tt", wake)
     make_run(run, "sp", "tt", sp)
-    rows = {bench: (minutes, budgeted) for bench, minutes, budgeted, _ in
-            check_budget("nilda", cpu_minutes(run), read_budget(budget_file(tmp_path, BUDGET)))}
+    rows = check_budget("nilda", cpu_minutes(run), read_budget(budget_file(tmp_path, BUDGET)))
     assert rows["wake"] == (pytest.approx(wake / 60), 40)
     assert rows["sp"] == (pytest.approx(sp / 60), 10)
     result = subprocess.run([*TABLE, "--budget", str(tmp_path / "minutes.toml"), str(run)],

@@ -437,7 +437,7 @@ XSPICE devices (the sequencer's d_cosim and its bridges), and with the tone on, 
 limit bought nothing, and only the lead-in and the tolerance could shorten the run.
 
 Runs of the wake bench in copies of the tree (`signoff sim signoff/nilda.toml wake --samples 0`,
-RC extraction, 2026-12-25 13:25 to 14:14 UTC, eight runs side by side on the 8 cores, commit
+RC extraction, 2026-12-25 13:25 to 14:14 UTC, up to eight runs side by side on the 8 cores, commit
 652850b with the deck edited as named; times from the command file to the log's last write):
 
 | deck | tt: gain, t_wake, release, time | ss_cold: gain, t_wake, release, time |
@@ -487,5 +487,5 @@ folder of mktemp's fixed-length name under /tmp (/tmp/nilda_flow.XXXXXX), which 
 a link to the run folder that ORFS is given as its work folder, so every path the tools see has
 the same length wherever the project lies; it is removed when the script ends. At the lengths
 that hung, the flow now passes, with the same figures to the last digit (three runs side by
-side, 15:22 UTC). A hang that still happened would end at the bench's time-out and fail the
+side, about 15:13 UTC). A hang that still happened would end at the bench's time-out and fail the
 flow rows, not pass.
