@@ -168,7 +168,7 @@ besides, took 1,133 s with the same verdicts and printed 122.4 run-minutes (wake
 corner), none over its budget. The CI run of commit c86096a (16:02 UTC, a clean clone in a
 `mktemp -d` folder, empty HOME) took 1,123 s with the same verdicts and 119.7 run-minutes, and
 printed OVER BUDGET for the on-chip variant's supply deck: 8.2 against its 8 (6.0 and 6.5 in the
-two runs before; the tt run read 2.57 against 1.28 in the run of dbb7281). The budget is left as
+runs of dbb7281 and e07374a; its tt run read 2.57 against 1.28 in the run of dbb7281). The budget is left as
 it stands: CPU time moves with the machine's load, and a figure over its budget fails nothing.
 
 A bench that would take its configuration over its budget runs as a make target, with its
