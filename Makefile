@@ -12,7 +12,7 @@ SEQ_VVP  = build/seq/nilda_seq_cosim.vvp
 PRE_CYCLES ?= 8
 PYTHON  ?= python3
 
-.PHONY: all sim test signoff tables rtl-bench flow plots clean wake-nopre
+.PHONY: all sim test signoff tables rtl-bench flow plots clean wake-nopre lowgain-tran
 
 all: $(SEQ_VVP)
 
@@ -58,6 +58,15 @@ test: $(SEQ_VVP) gds lef coils
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# the low-gain mode's transient: a wake with LOWGAIN high, then LOWGAIN low
+# and high again, one record a corner on the RC extraction (about 100
+# run-minutes over the five corners, beyond CI's budget); its results are
+# recorded in README.md, section 3.4
+LOWGAIN_CONFIG = signoff/nilda_lowgain.toml
+lowgain-tran: $(SEQ_VVP) gds
+	signoff run $(LOWGAIN_CONFIG)
+	$(PYTHON) meas/cpu_table.py build/signoff/nilda_lowgain
 
 signoff: $(SEQ_VVP) gds lef coils
 	signoff run $(CONFIG)

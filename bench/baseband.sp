@@ -21,7 +21,7 @@ Vddd    vddd  0     {vddd}
 .include board.inc
 Xiref   vddr  iref  nilda_iref
 Xlg     in    rfin  nilda_lg
-Xdut    vdd   0     rfin  out  iref  en  pre  nilda
+Xdut    vdd   0     rfin  out  iref  en  pre  0  nilda
 * dut end
 Rs      in    0     50
 RL      out   0     50

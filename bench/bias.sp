@@ -24,7 +24,7 @@ Rsrc    rfin_b  0      50
 Xlg     rfin_b  rfin   nilda_lg
 RL      rfout   0      50
 
-Xdut    vdd 0 rfin rfout iref en pre   nilda
+Xdut    vdd 0 rfin rfout iref en pre 0   nilda
 
 .control
 set num_threads=1

@@ -10,11 +10,11 @@
 .include board.inc
 Xiref   vdd   iref  nilda_iref
 .if (lg_onchip == 1)
-Xdut    vdd   0     in    out  iref  vdd  0  nilda_coils_lg
+Xdut    vdd   0     in    out  iref  vdd  0  0  nilda_coils_lg
 .include ../netlist/coils/couplings_lg.inc
 .else
 Xlg     in    rfin  nilda_lg
-Xdut    vdd   0     rfin  out  iref  vdd  0  nilda_coils
+Xdut    vdd   0     rfin  out  iref  vdd  0  0  nilda_coils
 .include ../netlist/coils/couplings.inc
 .endif
 * dut end

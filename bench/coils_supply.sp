@@ -31,11 +31,11 @@ Rpre    pres    pre    100
 RL      rfout   0      50
 .if (lg_onchip == 1)
 Rsrc    rfin    0      50
-Xdut    vmac 0 rfin rfout iref en pre   nilda_coils_lg
+Xdut    vmac 0 rfin rfout iref en pre 0   nilda_coils_lg
 .else
 Xlg     rfin_b  rfin   nilda_lg
 Rsrc    rfin_b  0      50
-Xdut    vmac 0 rfin rfout iref en pre   nilda_coils
+Xdut    vmac 0 rfin rfout iref en pre 0   nilda_coils
 .endif
 
 .control

@@ -25,7 +25,7 @@ Xiref   vdd   iref  nilda_iref
 Rsrc    in    0     50
 Xlg     in    rfin  nilda_lg
 RL      out   0     50
-Xdut    vdd 0 rfin out iref vdd pre s1 d1 d3 x1 fg1 x3 fg3   nilda_core
+Xdut    vdd 0 rfin out iref vdd pre 0 s1 d1 d3 x1 fg1 x3 fg3   nilda_core
 XWpad   rfin  0     cparasitic c=150f
 XLs     s1    0     0     nilda_spiral  k=0.35
 XLd     d1    vdd   0     nilda_spiral  k=1.0

@@ -21,7 +21,7 @@ Rsrc    src   in    50    noisy=0
 .include board.inc
 Xiref   vdd   iref  nilda_iref
 Xlg     in    rfin  nilda_lg
-Xdut    vdd   0     rfin  out  iref  vdd  0  nilda
+Xdut    vdd   0     rfin  out  iref  vdd  0  0  nilda
 * dut end
 
 * load

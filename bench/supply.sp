@@ -30,7 +30,7 @@ Xlg     rfin_b  rfin   nilda_lg
 Rsrc    rfin_b  0      50
 RL      rfout   0      50
 
-Xdut    vmac 0 rfin rfout iref en pre   nilda
+Xdut    vmac 0 rfin rfout iref en pre 0   nilda
 
 .control
 set num_threads=1

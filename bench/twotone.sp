@@ -12,7 +12,7 @@ Vdd     vdd   0     {vdd}
 .include board.inc
 Xiref   vdd   iref  nilda_iref
 Xlg     in    rfin  nilda_lg
-Xdut    vdd   0     rfin  out  iref  vdd  0  nilda
+Xdut    vdd   0     rfin  out  iref  vdd  0  0  nilda
 * dut end
 
 * two tones in series, each -30 dBm available from 50 ohm

@@ -42,7 +42,7 @@ Rs      vs      rfin_b 50
 Xlg     rfin_b  rfin   nilda_lg
 RL      rfout   0      50
 
-Xdut    vdd 0 rfin rfout iref en pre   nilda
+Xdut    vdd 0 rfin rfout iref en pre 0   nilda
 
 .control
 set num_threads=1

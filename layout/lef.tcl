@@ -18,6 +18,7 @@ foreach {pin class use} {
     IREF  input  analog
     EN    input  signal
     PRE   input  signal
+    LOWGAIN input signal
     S1    inout  analog
     D1    inout  analog
     D3    inout  analog

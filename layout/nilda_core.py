@@ -23,7 +23,8 @@ import tempfile
 import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ("nilda_bias", "nilda_stage1", "nilda_tank", "nilda_stage2", "nilda_pd")
+BLOCKS = ("nilda_bias", "nilda_stage1", "nilda_tank", "nilda_stage2", "nilda_pd",
+          "nilda_gain")
 
 
 # ---- what to draw: the macro's core, or the core of the drawn-coil variant -----
@@ -388,6 +389,11 @@ def place_row(items, x, y, ch):
 
 # ---- floorplan ---------------------------------------------------------------
 X0 = 26.0                      # rows start east of the spine zone
+# foot of the RF band (Cin, stage 1 and all north of it). Fixed, not drawn on
+# from the rows below, so that the north edge with the coil ports stays where
+# the drawn coils' routes (netlist/coils/routes.sp) meet it when a channel
+# gains a track; the gate rows sit on the RF channel and rise with it
+Y_BAND = 121.2
 SPINE_X = 5.0                  # first spine
 RING = 3.0                     # VSS ring and its clearance
 
@@ -414,10 +420,14 @@ PMOS_ROW = ([("Mub", "ENH", "VDD", "PB"), ("MPdum", "VDD", "VDD", "VDD")]
             + [("MPdum", "VDD", "VDD", "VDD"),
                ("MFh", "ENB", "VDD", "VF"), ("Mh", "ENB", "VDD", "VCAS"),
                ("Mpi", "PRE", "VDD", "PREB"), ("Mi1p", "EN", "VDD", "ENB"),
-               ("Mi2p", "ENB", "VDD", "ENH"), ("Mcp", "ENB", "IREFIN", "IREF")])
+               ("Mi2p", "ENB", "VDD", "ENH"), ("Mcp", "ENB", "IREFIN", "IREF"),
+               ("Ml1p", "LOWGAIN", "VDD", "LGN"), ("Ml2p", "LGN", "VDD", "LGH"),
+               ("Ml3p", "LGH", "VDD", "LGB")])
 SWITCH_ROW = [("Mni", "PRE", "VSS", "PREB"), ("Mi1n", "EN", "VSS", "ENB"),
               ("Mi2n", "ENB", "VSS", "ENH"), ("Mcn", "ENH", "IREFIN", "IREF"),
-              ("Mdc", "ENB", "VSS", "VCAS"), ("Mdr", "ENB", "VSS", "IREFIN")]
+              ("Mdc", "ENB", "VSS", "VCAS"), ("Mdr", "ENB", "VSS", "IREFIN"),
+              ("Ml1n", "LOWGAIN", "VSS", "LGN"), ("Ml2n", "LGN", "VSS", "LGH"),
+              ("Ml3n", "LGH", "VSS", "LGB")]
 # under each stage, so that G1 and G3 stay short: the power-down pull-down,
 # the precharge switch with Rp between it and the gate, and Rb
 GATE1_ROW = [("Mdg1", "ENB", "VSS", "G1"), ("Ms1n", "PRE", "P1", "VG1"),
@@ -429,10 +439,11 @@ GATE3_ROW = [("Mdg3", "ENB", "VSS", "G3"), ("Ms3n", "PRE", "P3", "VG3"),
 NMOS_BIAS_TRACKS = ["IREFIN", "PB", "VG1", "FG1", "VF", "ENB", "X1", "X3", "VG3",
                     "FG3"]
 PMOS_TRACKS = ["PB", "X1", "X3", "ENH", "ENB", "VF", "VCAS", "PREB", "PRE", "EN",
-               "IREFIN", "IREF"]
-SWITCH_TRACKS = ["PRE", "PREB", "EN", "ENB", "ENH", "IREFIN", "IREF", "VCAS"]
+               "IREFIN", "IREF", "LOWGAIN", "LGN", "LGH", "LGB"]
+SWITCH_TRACKS = ["PRE", "PREB", "EN", "ENB", "ENH", "IREFIN", "IREF", "VCAS",
+                 "LOWGAIN", "LGN", "LGH", "LGB"]
 RF_TRACKS = ["G1", "G3", "P1", "P3", "VG1", "VG3", "PRE", "PREB", "ENB", "VDD",
-             "X1", "VCAS", "X3"]
+             "X1", "VCAS", "X3", "LGB", "LGH"]
 BIAS_MIMS = [("Cx1", "X1"), ("Cb1", "VG1"), ("Cx3", "X3"), ("Cb3", "VG3")]
 
 # kit figures for the gate-resistance table (typical ITF, sg13g2_typ.itf)
@@ -648,6 +659,149 @@ def stage1(x_west, y_m1, rf):
                 d1=d1_port, d1_bar=d1_bar, y_m2=y_m2, cvb=cvb, x_east=x_vss + 1.0)
 
 
+def gs_shunt(cin, x_m1, y_m1, rf):
+    """The gain step's shunt across M1's gate and source, G1 - Cg - GA - Rg -
+    GB - Mg - S1, in the free ground between Cin and G1's stub, under the
+    TopMetal1 strap from Cin to M1: Cg's top plate reaches up into that strap
+    (G1); Rg under Cg, its upper end on a Metal1 to Metal5 strap onto Cg's
+    bottom plate; Mg under Rg, its drains on Metal2 up to Rg's lower end, its
+    sources on a Metal1 bar below it, from which a Metal4 strap runs east and
+    north to S1's Metal5 strap under Cex. LGH drops from Mg's gate bar."""
+    w_cg, l_cg = MIM["Cg"]
+    w_rg, l_rg = RES["Rg"]
+    x_w = cin[2] + 2.0                     # Cin's Metal5 (RFIN) 1.4 um off
+    x_e = x_m1 - 5.2                       # G1's stub stack at x_m1 - 4.6
+    assert x_e - x_w >= w_cg + 1.2, "Cg's room between Cin and G1's stub"
+    y_strap = y_m1 - 8.0                   # foot of the TopMetal1 strap to M1
+    # Cg: top plate up into the strap
+    cg = mim("Cg", x_w + 0.6, y_strap - 1.0 - l_cg)
+    # wider than the plate and reaching west to Cin's top plate, so that the
+    # joined TopMetal1 holds no notch (TM1.b)
+    rect(TM1, cin[2] - 1.0, cg[3] - 2.0, cg[2] + 1.0, y_strap + 1.0)
+    # Rg: its upper end (GA) on a strap to Cg's bottom plate
+    x_rg = x_w + 0.6
+    y_rg = cg[1] - 0.6 - 3.0 - l_rg - 0.435
+    top.add(gdstk.Reference(CELLS["Rg"], (x_rg, y_rg)))
+    stack(M1, M5, x_rg + 0.02, y_rg + l_rg + 0.125, x_rg + w_rg - 0.02, cg[1] - 0.6)
+    rect(M5, x_rg + 0.02, y_rg + l_rg + 0.125, x_rg + w_rg - 0.02, cg[1])
+    # Mg under Rg: gate bar below, drains (GB) on Metal2 over the device and
+    # up to Rg's lower end, sources on a Metal1 bar above the gate bar
+    _, w_mg, _, ng_mg = MOS["Mg"]
+    h_mg = w_mg / ng_mg
+    y_mg = y_rg - 0.435 - 2.0 - h_mg
+    x_mg = x_rg + 1.5
+    m = Mos("Mg", x_mg, y_mg)
+    ns = len(m.strips)
+    drains, sources = list(range(1, ns, 2)), list(range(0, ns, 2))
+    m.drain_bar(drains, y_mg + 0.1, y_mg + m.h - 0.1)
+    rect(M2, m.xc(drains[0]) - 0.155, y_mg + 0.1, m.xc(drains[-1]) + 0.155, y_rg - 0.125)
+    rect(M1, x_rg + 0.02, y_rg - 0.435, x_rg + w_rg - 0.02, y_rg - 0.125)
+    via_array(M1, x_rg + 0.5, y_rg - 0.435, x_rg + w_rg - 0.5, y_rg - 0.125)
+    rect(M2, x_rg + 0.02, y_rg - 0.75, x_rg + w_rg - 0.02, y_rg + 0.1)
+    cy = m.gate_bar("bot", x_from=x_mg - 0.655)
+    pad(M1, M3, x_mg - 0.5, cy)
+    rf.drop("LGH", x_mg - 0.5, cy)
+    # sources: strips on down past the gate bar is not possible, so up: the
+    # even strips rise to a Metal1 bar between the device and Rg, under the
+    # drains' Metal2, and the bar leaves east on Metal1 to Metal4
+    y_sb = y_mg + m.h + 0.3
+    m.extend(sources, y_sb + 0.45)
+    rect(M1, m.strips[0][0], y_sb, x_e, y_sb + 0.45)
+    x_s = m.x1 + 1.2
+    stack(M1, M4, x_s, y_sb - 0.6, x_e, y_sb + 0.45)
+    # Metal4 north to S1's Metal5 strap under Cex (y_m1 + 0.8 to + 2.6)
+    rect(M4, x_e - 1.8, y_sb - 0.6, x_e, y_m1 + 2.4)
+    via_array(M4, x_e - 1.8, y_m1 + 1.0, x_e, y_m1 + 2.4)
+    rect(M5, x_e - 1.8, y_m1 + 0.8, x_m1 + 2.0, y_m1 + 2.6)
+    # substrate ties west of Mg, dropped to VSS
+    tile_taps("ptap", x_mg - 2.6, y_mg, x_mg - 1.6, y_mg + m.h, 2.0)
+    rect(M1, x_mg - 2.6, y_mg, x_mg - 1.6, y_mg + m.h)
+    pad(M1, M3, x_mg - 2.1, y_mg + 0.5)
+    rf.drop("VSS", x_mg - 2.1, y_mg + 0.5)
+
+
+def gain_step(cd, cc, x_g3, vdd_port, rf):
+    """The gain step's shunt, D1 - Cq - Q - Mq - VDD, in the ground under Cd
+    and Cc, between the VDD stub of Cd's tab and G3's stub (x_g3), from the
+    top down: Cq, its top plate joined on TopMetal1 to Cc's top plate (D1)
+    across its whole width; Q's strap, Metal1 to Metal5, under Cq's bottom
+    plate and onto Mq's drains; Mq, each finger's strip carrying Metal1 to
+    Metal5 with a via column along it, the drains up into Q's strap, the
+    sources down into a VDD plate, which widens each side of Mq, is stacked to
+    TopMetal2 there and runs on TopMetal2 onto the VDD port. LGB drops from
+    Mq's gate bar to its RF track. Returns the VDD plate's foot, which must
+    clear the RF channel."""
+    w_cq, l_cq = MIM["Cq"]
+    x_w = cd[0] + 5.0                      # east of the VDD stub of Cd's tab
+    x_e = x_g3 - 1.1                       # 1 um from G3's Metal3 stub
+    # Cq's plates may reach west over the VDD stub (Metal3), which its
+    # Metal5 and TopMetal1 clear, where the drawn-coil variant's smaller Cd
+    # leaves less room; its strap and Mq stay between the stubs
+    assert x_e - x_w >= 12.0, "Mq's room between the stubs"
+    y_tab = cd[1] - 4.5
+    # Cq's Metal5 (0.6 um around the MIM) kept 1.5 um under Cd's tab and
+    # Cc's bottom plate
+    y_cq1 = min(y_tab, cc[1] - 0.6) - 2.1
+    x_cq = snap(min((x_w + x_e - w_cq) / 2, x_e - 0.6 - w_cq))
+    assert x_cq - 0.6 >= cd[0] - 1.0, "Cq clear of stage 1's straps"
+    cq = mim("Cq", x_cq, y_cq1 - l_cq)
+    # D1: Cq's top plate on TopMetal1 up to Cc's top plate, their common width
+    rect(TM1, max(cq[0], cc[0]) + 0.5, cq[3] - 3.0, min(cq[2], cc[2]) - 0.5, cc[1] + 3.0)
+    # Q's strap: Metal1 to Metal5 under Cq's bottom plate, its vias 0.6 um
+    # outside the bottom plate's Metal5
+    y_qtop = cq[1] - 0.6
+    y_q = y_qtop - 3.0                     # foot of Q's strap
+    stack(M1, M5, x_w, y_q, x_e, y_qtop - 0.6)
+    rect(M5, max(x_w, cq[0] - 0.6), y_q, x_e, cq[1])
+    # -- Mq under Q's strap: VDD plate, ties, gate bar, fingers
+    _, w_mq, _, _ = MOS["Mq"]
+    m_h = w_mq / MOS["Mq"][3]
+    y_mq = y_q - 0.25 - m_h
+    y_vdd = y_mq - 2.5
+    x_mq = snap((x_w + x_e) / 2 - 4.0)
+    m = Mos("Mq", x_mq, y_mq)
+    assert abs(m.h - m_h) < 0.01, "Mq's finger width"
+    cy = m.gate_bar("bot", x_from=x_mq - 0.655)
+    pad(M1, M3, x_mq - 0.5, cy)
+    rf.drop("LGB", x_mq - 0.5, cy)
+    # two ties, 3 um apart
+    x_t = tile_taps("ntap", x_mq + 0.7, y_mq - 1.9, m.x1 - 0.7, y_mq - 0.9, 4.0, via=True)
+    assert x_t <= m.x1
+    rect(NWELL, x_mq - 0.31, y_mq - 2.3, m.x1 + 0.31, y_mq + m.h + 0.31)
+    ns = len(m.strips)
+    for i in range(ns):
+        c = m.xc(i)
+        drain = i % 2 == 1
+        rect(M1, c - 0.13, y_mq, c + 0.13, y_q + 0.3 if drain else y_mq + m.h)
+        y0, y1 = (y_mq + 0.2, y_q + 0.3) if drain else (y_vdd, y_mq + m.h - 0.1)
+        for k in (M2, M3):
+            rect(k, c - 0.13, y0, c + 0.13, y1)
+        for k in (M1, M2):
+            via_array(k, c - 0.13, y_mq + 0.2, c + 0.13, y_mq + m.h - 0.2)
+        # the drains' strips reach Q's strap, the sources' the VDD plate,
+        # on Metal2 and Metal3 only (a short rise: Q-VDD coupling kept low)
+    # the VDD plate: under Mq on Metal2 to Metal5, and each side of it up to
+    # 0.65 um under Q's strap, Metal2 to TopMetal2, its Metal2 and Metal3
+    # clear of LGB's stub; the sides' vias kept 0.4 um off the strips' ones
+    x_s0, x_s1 = m.xc(0) - 0.13, m.xc(ns - 1) + 0.13
+    y_side = y_q - 0.65
+    stack(M2, M5, x_s0, y_vdd, x_s1, y_mq - 0.1)
+    for k in (M4, M5):
+        rect(k, x_w, y_vdd, x_e, y_mq - 0.1)
+    for x0, x1, xv0, xv1 in ((x_w, x_mq - 1.0, x_w, x_mq - 1.0),
+                             (x_s1, x_e, x_s1 + 0.4, x_e)):
+        for k in (M2, M3, M4, M5, TM1, TM2):
+            rect(k, x0, y_vdd, x1, y_side)
+        for k in (M2, M3, M4, M5):
+            via_array(k, xv0, y_vdd, xv1, y_side)
+    rect(TM1, x_w, y_vdd, x_e, y_side)
+    rect(TM2, x_w, y_vdd, x_e, y_side)
+    via_array(TM1, x_w, y_vdd, x_e, y_side)
+    # TopMetal2 north onto the VDD port, over Cq's west part
+    rect(TM2, vdd_port[0], y_vdd, vdd_port[1], y_tab + 1.0)
+    return y_vdd
+
+
 def stage2(x_west, y_m3, rf):
     """M3 with its replica east; its gate bar on a Metal1 to Metal5 strap fed
     from Cc; sources up to a tied VSS bar and a strap to the north bus."""
@@ -704,7 +858,8 @@ def build():
     # -- gate feeds of stage 1, then the RF band above them
     x_m1 = 78.0
     _, y_rows = place_row(GATE1_ROW, x_m1 + 2.0, rf.top + 0.8, rf)
-    y_band = rf.top + 1.0
+    y_band = Y_BAND
+    assert rf.top + 1.0 <= y_band + 4.0, "the RF channel stays under the band"
     # Cin's north-east corner fixed, so the G1 strap to M1 keeps its length
     # whatever Cin's size; RFIN runs on Metal5 from the west edge to it
     cin = mim("Cin", 57.6 - MIM["Cin"][0], y_band + 53.6 - MIM["Cin"][1])
@@ -718,8 +873,11 @@ def build():
     rect(TM1, cin[2] - 1.0, s1["y_strap"], x_m1, s1["y_g1_top"])
     # Cex beside M1: top plate G1, bottom plate S1
     cex = mim("Cex", x_m1 - 14.0, y_m1 + 1.2)
-    rect(TM1, cex[0] - 0.01, s1["y_strap"], cex[2] + 0.01, cex[1] + 1.0)
+    # over the whole top plate, which at 2.2 um is narrower than TM1.a allows
+    rect(TM1, cex[0] - 0.01, s1["y_strap"], cex[2] + 0.01, cex[3] + 0.6)
     rect(M5, cex[2], y_m1 + 0.8, x_m1 + 2.0, y_m1 + 2.6)
+    # -- the gain step's gate-source shunt under the G1 strap, west of G1's stub
+    gs_shunt(cin, x_m1, y_m1, rf)
     # -- the tank: Cd and Cc hang from the D1 bar, Rd beside Cd
     d1_low, d1_high = s1["d1_bar"]
     cd = mim("Cd", s1["x_east"] + 4.0, d1_high - 0.5 - MIM["Cd"][1])
@@ -743,9 +901,13 @@ def build():
     stack(M3, M5, cd[0] + 2.0, y_tab, cd[0] + 4.0, y_tab + 1.5)
     rf.drop("VDD", cd[0] + 3.0, y_tab + 0.75)
     vdd_port = (cd[0] + 3.0, cd[2] - 3.0)
-    place_row(GATE3_ROW, cc[0] - 22.0, rf.top + 0.8, rf)
-    # -- stage 2: G3 from Cc's bottom plate along M3's gate strap
+    # -- stage 2's gate row under M3, east of G3's stub; the gain step under
+    # the tank, west of it
     x_m3 = cc[2] + 6.0
+    place_row(GATE3_ROW, x_m3, rf.top + 0.8, rf)
+    y_vdd = gain_step(cd, cc, x_m3 - 2.5, vdd_port, rf)
+    assert y_vdd >= rf.top + 0.85, f"the gain step's VDD plate clears the RF channel ({y_vdd:.2f} against {rf.top + 0.85:.2f})"
+    # -- stage 2: G3 from Cc's bottom plate along M3's gate strap
     y_m3 = y_m1 + 7.0
     s2 = stage2(x_m3, y_m3, rf)
     rect(M5, cc[2], s2["y_gate_strap"][0], x_m3, s2["y_gate_strap"][1])
@@ -791,9 +953,11 @@ def build():
               ("VF", [bias, pmos]), ("ENB", [rf, bias, pmos, switch]),
               ("ENH", [pmos, switch]), ("VCAS", [rf, pmos, switch]),
               ("PREB", [rf, pmos, switch]), ("PRE", [rf, pmos, switch]),
-              ("EN", [pmos, switch]), ("IREF", [pmos, switch]), ("FG1", [bias]),
-              ("FG3", [bias])]
-    pins = {"X1", "X3", "PRE", "EN", "IREF", "FG1", "FG3"}
+              ("EN", [pmos, switch]), ("LOWGAIN", [pmos, switch]),
+              ("IREF", [pmos, switch]), ("FG1", [bias]), ("FG3", [bias]),
+              ("LGB", [rf, pmos, switch]), ("LGN", [pmos, switch]),
+              ("LGH", [rf, pmos, switch])]
+    pins = {"X1", "X3", "PRE", "EN", "LOWGAIN", "IREF", "FG1", "FG3"}
     for k, (net, channels) in enumerate(spines):
         x = SPINE_X + 1.0 + k * PITCH
         spine(net, x, channels, y_lo=1.0 if net in pins else None)

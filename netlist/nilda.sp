@@ -5,9 +5,9 @@
 .include nilda_spiral.sp
 .include nilda_core.sp
 
-.subckt nilda VDD VSS RFIN RFOUT IREF EN PRE
+.subckt nilda VDD VSS RFIN RFOUT IREF EN PRE LOWGAIN
 * X1 and X3 join their followers' gates here, so the loops bench can break them
-Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3 X1 X1 X3 X3   nilda_core
+Xcore   VDD VSS RFIN RFOUT IREF EN PRE LOWGAIN S1 D1 D3 X1 X1 X3 X3   nilda_core
 
 * pad, estimated until drawn
 XWpad   RFIN VSS cparasitic c=150f

@@ -13,9 +13,12 @@ XCin    G1    RFIN  cap_cmim  w=31u  l=31u
 * Rb1: 10 kohm; at 1 Mohm the match moved and NF rose 0.12 dB (doc/failures.md, 25)
 XRb1    G1    VG1   VSS  rppd  w=0.5u  l=19u
 
-* Cex: 29 fF beside Cgs1's 350 fF; a larger Cex lowers wT Ls and so the
-* match's real part, which the pad halves (58 fF: 0.04 dB more NF at tt)
-XCex    G1    S1    cap_cmim  w=4.4u   l=4.4u
+* Cex: 7 fF beside Cgs1's 350 fF; a larger Cex lowers wT Ls and so the
+* match's real part, which the pad halves. It was 29 fF until the gain step's
+* off branch (Cg behind Mg's drain, on G1) came to load G1 as well; at 7 fF
+* the normal mode costs 0.14 dB of S21 and 0.028 dB of NF at tt against the
+* core before the gain step (RC extraction, doc/failures.md 49)
+XCex    G1    S1    cap_cmim  w=2.2u   l=2.2u
 
 * M1: 5 mA at 16.7 uA/um, gm 55 mS, fT 25 GHz
 * 50 fingers of 6 um, as each RF-model (rfmode) finger of the extracted core

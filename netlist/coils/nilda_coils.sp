@@ -17,8 +17,8 @@
 .include routes.sp
 
 * board Lg: RFIN pad - core
-.subckt nilda_coils VDD VSS RFIN RFOUT IREF EN PRE
-Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3 X1 X1 X3 X3   nilda_core
+.subckt nilda_coils VDD VSS RFIN RFOUT IREF EN PRE LOWGAIN
+Xcore   VDD VSS RFIN RFOUT IREF EN PRE LOWGAIN S1 D1 D3 X1 X1 X3 X3   nilda_core
 * pad, estimated as for the macro
 XWpad   RFIN VSS cparasitic c=150f
 * Ls: S1 to the VSS bus; Ld: D1 to VDD; Lo: D3 to VDD
@@ -31,8 +31,8 @@ XLo     d3c d3v  VSS        nilda_lo
 .ends nilda_coils
 
 * drawn Lg on chip: RFIN pad - Lg - its route - the core's RFIN (Cin)
-.subckt nilda_coils_lg VDD VSS PAD RFOUT IREF EN PRE
-Xcore   VDD VSS RFIN RFOUT IREF EN PRE S1 D1 D3 X1 X1 X3 X3   nilda_core
+.subckt nilda_coils_lg VDD VSS PAD RFOUT IREF EN PRE LOWGAIN
+Xcore   VDD VSS RFIN RFOUT IREF EN PRE LOWGAIN S1 D1 D3 X1 X1 X3 X3   nilda_core
 * pad, estimated as for the macro, at Lg's P lead
 XWpad   PAD VSS cparasitic c=150f
 XLg     PAD gm   VSS        nilda_lgs

@@ -7,10 +7,12 @@
 * and VDD over some 300 um of routes each (netlist/coils/routes.sp).
 
 .subckt nilda_tank D1 VDD VSS
-* Cd: 0.50 pF to VDD (0.63 pF in the macro): the drawn Ld's smaller oxide
+* Cd: 0.50 pF to VDD (0.63 pF in the macro) before the gain step: the drawn Ld's smaller oxide
 * capacitance and its routes' inductance would put the tank's peak under
 * 2.40 GHz; at 18.5 um S21 is flat across the band at tt (-0.1 dB)
-XCd     D1    VDD   cap_cmim  w=18.5u  l=18.5u
+* With the gain step's off branch on D1 it is 0.29 pF (14 um), 0.22 pF
+* less, as the macro's Cd
+XCd     D1    VDD   cap_cmim  w=14u    l=14u
 
 * Rd: about 180 ohm across the drawn Ld (one-port Rp near 440 ohm) holds S21
 * near 22 dB at tt and 23 dB at ff_cold, as the macro's 490 ohm does with

@@ -489,3 +489,98 @@ the same length wherever the project lies; it is removed when the script ends. A
 that hung, the flow now passes, with the same figures to the last digit (three runs side by
 side, about 15:13 UTC). A hang that still happened would end at the bench's time-out and fail the
 flow rows, not pass.
+
+## 44. A gate-source shunt for the low-gain mode cost too much NF
+
+The first candidate for the low-gain mode followed the plan's reading of the review (L1): a
+switched branch from G1 to S1 (a DC block, a resistor and an NMOS switch to S1) that takes
+M1's gate drive, with a PMOS shunt across the drain tank for the rest of the step. With the
+branch alone (30 ohm, 2 pF, a 40 um switch) S21 fell only 7.2 dB at tt, of which 1.4 dB was
+the input's mismatch (S11 -5.7 dB), and NF rose from 2.8 to 11.0 dB (schematic, `signoff sim
+--schematic`, 2026-12-25 near 16:55 UTC): the resistor across the gate-source absorbs the
+input power at a low impedance, so the source's share of the noise at M1's gate falls by the
+same ratio as the drive, and M1's own noise is then compared with a far smaller thermal floor.
+The probe that decided the topology (doc/design_review.rst, L1): in the normal mode M1's
+fundamental drain current at -10 dBm is 5.4 to 5.9 mA peak, within 0.5 dB of linear, because
+its mean current rises with the drive (from 5 to 8 to 11 mA at 0 dBm) rather than clipping at
+its 5 mA bias; the normal mode compresses at D1, whose swing reaches 0.72 to 0.74 V, and at
+G3 (0.58 to 0.64 V). Fix: no branch at the input. The step is a shunt across the tank alone
+(netlist/nilda_gain.sp), which cuts D1's swing with the gain, and M1 keeps its full drive and
+its noise match: NF 5.5 to 7.6 dB in the low-gain mode, P1dB -8.2 to -4.4 dBm (schematic,
+near 17:28 UTC). On the extraction M1's own compression came back at ss_cold, and a much
+weaker gate-source branch returned beside the tank shunt (49).
+
+## 45. A DC-coupled tank shunt drew power and spread over the corners
+
+The tank shunt was first Rq (4 ohm) and Mq (PMOS, 120 um) from D1 straight to VDD. Two faults
+(schematic, 17:00 to 17:15 UTC): the shunt carried 1.8 mA of stage 1's current past Ld, which
+raised D1 by 23 mV and, through M2, stage 1's current by 3 uA, so the low-gain mode drew
+1.0004 and 1.0005 times the normal mode's power at tt and ff_hot against "no more than"; and
+Mq's on-resistance, which moves with the corner, spread the low-gain S21 over 2.1 dB (3.6 dB at
+ss_hot, 1.5 dB at ff_cold; 3.1 dB with Mq alone). Fix: Cq, 5 pF (13 ohm at 2.45 GHz), in
+series. No DC flows through the shunt, so D1 and every bias keep their levels (power ratio
+1.00000 at every corner, gates within 1e-7 mV, bench/low_dc.sp), and the partly capacitive
+shunt holds the low-gain S21 to 3.8 to 4.7 dB over the five corners (schematic). Cq then
+shrank to 3.5 pF, with Rq left out, to fit the core (48).
+
+## 46. The LOWGAIN inverter leaked in power-down
+
+LOWGAIN comes from the radio's VDDD domain, at 1.08 V at the slow corners' VDDD, while VDD may be
+1.26 V. The first buffer, one inverter of 4 and 2 um at 0.13 um, then had its PMOS 0.18 V short
+of off: with LOWGAIN high in power-down at ff_hot the macro drew 1.29 uA against 0.65 uA with
+LOWGAIN at the corner's VDDD, over the mode's 1 uA limit (bench/low_dc.sp, schematic, near
+17:15 UTC). Fix: three inverters, the first a narrow, long PMOS (0.5 by 1 um) and NMOS (0.5 by
+0.5 um) that only drives the second's gate: 0.673 uA at ff_hot with LOWGAIN at 1.08 V, 0.662
+uA at 1.32 V (near 17:18 UTC).
+
+## 47. The stepped compression deck read the low-gain P1dB low
+
+The normal mode's compression deck holds each level 10 ns. Read the same way, the low-gain mode's
+P1dB at ss_cold was -10.10 dBm, on the mode's limit, and lowering the mode's gain by up to 3 dB
+(a wider Rq or Mq, a larger Cq) did not move it (-9.99 to -10.17 dBm). The output stage
+compressed by 0.65 dB more than its input at only 0.09 V on G3: the tone's rectification in M3's
+nonlinear gate capacitance pulls G3's mean down (7 mV at -10 dBm), and it comes back through Rb3
+with a tau near 11 ns, longer than a level. With 60 ns levels P1dB read -8.04 dBm, with 30 ns
+levels -8.31 (5 ps step) and -8.17 dBm (10 ps step) (schematic, 17:20 to 17:28 UTC). Fix: the
+low-gain deck (bench/low_compression.sp) holds seven levels of 30 ns each at a 10 ps step. The
+normal mode's deck, which the model bench fits its cubic on, keeps its 10 ns levels; its P1dB
+may read low for the same reason, which the two-tone work on the model is to look at.
+
+## 48. The gain step's branch did not fit, and detuned the tank when it did
+
+Two faults on the way from the schematic to the drawn core (2026-12-25, 17:35 to 18:00 UTC).
+First, a 5 pF Cq (58 um square) fitted nowhere near D1 in the core's outline: the ground
+under Cd and Cc held 50 by 22 um. The RF band was raised by 46 um (layout/nilda_core.py,
+Y_BAND 120.2 against 73.95), so the core is 270 by 214 um against 274 by 168 um, and Cq was cut
+to 3.5 pF (51 by 45.8 um) with Rq left out and Mq widened to 160 um, which read the low-gain
+S21 at 3.1 to 5.1 dB over the corners on the schematic, as 5 pF with Rq had. The drawn coils
+were moved north by as much (layout/coils.toml) and their routes regenerated (make
+coil-models): each route is within 0.1 um of its old length. Second, on the RC extraction the
+normal mode's S21 at tt read 19.51 dB against 21.44 dB before the gain step: Q, behind Cq,
+carried 210 fF, 165 fF of it to VDD through the sidewalls of Mq's finger strips, stacked
+Metal1 to Metal5 for a low on-resistance, and Cq in series with it put about 0.2 pF on D1,
+which detuned the tank. A copy with Cq cut to 2 um read 21.41 dB, so the raised band cost
+0.03 dB. Fix: Mq's strips on Metal1 to Metal3 only, and Cd retuned on the extraction to 0.41
+pF (16.5 um; 15.5 and 17.5 um read 21.30 and 21.13 dB): S21 21.32 dB and NF 1.377 dB at tt,
+0.12 dB and 0.017 dB from the last figures before the gain step (21.44 and 1.36 dB, CI run of
+dbb7281). The drawn-coil variant's Cd was cut by the same 0.22 pF, to 0.29 pF.
+
+## 49. The low-gain P1dB at ss_cold on the extraction
+
+With the tank shunt alone the low-gain mode's P1dB on the RC extraction read -10.04 dBm at
+ss_cold (-9.12 at ss_hot, -5.7 at the fast corners; `signoff sim` of the seven-level deck,
+2026-12-25 18:33 UTC), on the wrong side of the -10 dBm limit, against -7.5 dBm on the
+schematic. A probe run at ss_cold (node amplitudes over whole periods, 30 ns levels) read, at
+-10 dBm: D1 compressed 0.70 dB, G3 0.67 dB, the output 0.99 dB, and S1, whose swing is M1's
+current through Ls, 0.90 dB, while G1 expanded 0.31 dB: M1's current itself compresses at
+the slow cold corner, which the review's L1 had foreseen. A wider Mq (240 um), which lowers the
+gain further, detuned the tank more (S21 21.01 dB at tt in the normal mode) and was dropped.
+Fix: a weak gate-source shunt beside the tank shunt, Cg 0.2 pF, Rg 30 ohm and Mg 24 um from G1
+to S1, switched by LGH, which takes about 1.8 dB of M1's drive: P1dB -8.39 dBm at ss_cold on
+the extraction. Its off branch loads G1, so Cex was cut from 29 to 7 fF: the normal mode at tt
+then reads S21 21.30 dB and NF 1.389 dB, 0.14 and 0.028 dB from before the gain step. Tried on
+the way (RC extraction, tt, 18:55 to 19:10 UTC): 0.3 pF with a 40 um Mg, P1dB -7.69 dBm at
+ss_cold, cost the normal mode 0.43 dB of S21 and 0.09 dB of NF with Cex at 29 fF and 0.26 and
+0.06 dB with Cex at 7 fF; 0.2 pF with Cex at 29 fF, 0.31 and 0.06 dB. The deck's levels were
+cut from seven to five (-20 to -2 dBm), as seven took 9 to 17 CPU-minutes a corner.
+
