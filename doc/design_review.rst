@@ -447,8 +447,8 @@ The fourth round was held on the RC-extracted core that had every locked row met
 the wake budget it had given back. "The fourth round's CI run" is ``.ci/run`` on a clean clone of
 commit 07fa13e (2026-12-25 02:28 UTC, empty HOME), in which both configurations ended SIGNOFF
 PASS, the lef check applied and every planted fault was caught.
-L1 to L4 are the round's findings on the plan for the low-gain mode, which is not built yet; they
-stand open here with the fixes the plan gives.
+L1 to L4 are the round's findings on the plan for the low-gain mode, built since with the fixes
+and results below.
 
 .. list-table::
    :header-rows: 1
@@ -515,37 +515,60 @@ stand open here with the fixes the plan gives.
        -10 dBm; steering or a tank de-Q leaves M1 at full drive, a shunt de-Q cannot reach
        the S21 or compression lines, a passive bypass reads S21 below 0 dB.
      - high
-     - None yet: the low-gain mode is not built. Its plan states the constraint, a hand
-       analysis and one sp and compression run of the chosen network at ss_hot and ff_cold
-       before anything is drawn.
-     - The recorded first run; the low-gain rows at every corner.
-     - Open: not built.
+     - The hand analysis and the first runs (schematic, ss_hot and ff_cold first, then every
+       corner, doc/failures.md 44): in the normal mode M1's fundamental current at -10 dBm is
+       within 0.5 dB of linear, as its mean current rises with the drive rather than clipping
+       at its 5 mA bias, and the compression sits at D1 (0.72 to 0.74 V of swing) and G3, so a
+       shunt across the tank (Cq 3.5 pF and Mq 160 um, D1 to VDD) cuts the gain by about 16 dB
+       and the swing after M1 with it; the tank's 170 ohm against the shunt's 7 ohm and 19 ohm
+       of reactance gives 18 dB by hand. On the RC extraction M1's own current compressed
+       0.9 dB at -10 dBm at ss_cold, so a weak gate-source shunt (Cg 0.2 pF, Rg 30 ohm, Mg
+       24 um) takes 1.8 dB of M1's drive as well (doc/failures.md 49). A G1-S1 branch strong
+       enough to make the whole step had cost 8 dB of NF for 7 dB of gain (failures 44).
+     - The mode's rows in signoff/nilda.toml at every corner (low_s21, low_gain_step, low_s11,
+       low_stability, low_p1db, low_nf), RC extraction: ``signoff sim`` of each bench on the
+       design of commit 708033b (2026-12-25 19:10 to 19:22 UTC) and CI's run of it.
+     - Low-gain S21 2.08 to 4.60 dB, 17.19 to 18.61 dB below the normal mode; S11 -12.66 to
+       -17.92 dB; least mu 1.0036; P1dB -8.52 (ss_cold) to -4.63 dBm; NF 4.89 to 8.11 dB.
+       Pass; the goals for S21 (2 to 6 dB), S11 and NF are met, P1dB's (-5 dBm) only at the
+       fast corners.
    * - L2
      - A mode change that moves a gate's DC level gets no precharge: the sequencer pulses PRE
        only after a wake, so G1 would re-settle through Rb1 alone (45 ns a tau at tt).
      - high
-     - None yet: the low-gain mode is not built. Its budget: G1, G3, VG1 and VG3 within 10 mV
-       of their DC levels across a mode change.
-     - The mode-change transient probing G1, and the DC levels from operating points.
-     - Open: not built.
+     - Both shunts reach the signal path through a capacitor (Cq, Cg), so no DC flows in them
+       and no gate's or drain's DC level depends on the mode. A first, DC-coupled tank shunt
+       moved D1 by 23 mV, which Cc would have passed to G3, and drew 0.04% more power
+       (doc/failures.md 45).
+     - The operating points of bench/low_dc.sp at every corner (rows low_dc_g1, low_dc_g3,
+       low_dc_vg1, low_dc_vg3, low_power); the mode-change transient of ``make
+       lowgain-tran`` (signoff/nilda_lowgain.toml), which probes G1, G3, VG1 and VG3.
+     - DC levels within 2e-5 mV; power the same to six digits (the inverters' leakage differs
+       by 0.0005 to 0.016 uW). In the transient (on the design before the gate-source shunt,
+       18:03 UTC) each gate's level across a change within 0.38 mV, the gain within 1 dB 3.1
+       to 9.9 ns after LOWGAIN's edge; G3's period mean swings by up to 27 mV for a while
+       after a change to the normal mode, from the -20 dBm tone's own rectification, and
+       returns with Rb3's tau. Pass.
    * - L3
      - The mode's transients would push CI past 30 minutes: a mode-change record and a
        low-gain wake cost about one wake deck each a corner.
      - medium
-     - One transient a corner (a wake with LOWGAIN high, then low, then high); CI's budget
-       (README 2.5, bench/minutes.toml) holds the mode's sp, noise, compression and DC-level
-       benches in its reserve, and the transient runs as a make target unless it fits in what
-       is left (section 8, T1).
-     - CI's printed run-minutes and whole time.
-     - The budget's reserve is in place; the mode is not built. Open.
+     - One transient a corner (a wake with LOWGAIN high, then low, then high), which took 22 to
+       24 CPU-minutes a corner and runs as ``make lowgain-tran`` outside CI, its results
+       recorded; the mode's sp, noise, DC and compression benches run in CI within
+       bench/minutes.toml's 200 run-minutes (compression cut to five 30 ns levels).
+     - CI's printed run-minutes and whole time (README 2.5).
+     - See README 2.5 for the CI run of this design. Pass if its time holds; the transient's
+       record stays outside CI.
    * - L4
      - The example planted slip (swapped control phases) would be caught by the normal-mode
        rows, so it would show nothing of the low-gain rows.
      - medium
-     - None yet: the planted slip is to act only with LOWGAIN high (for example the
-       attenuator resistor's value).
-     - The fault's entry fails a low-gain row while every normal row passes on the copy.
-     - Open: not built.
+     - tests/faults/gain_shunt_capacitor.patch draws Cq 30 um square (1.35 pF against 3.5):
+       it acts only with Mq on, so the low-gain S21 rises to 8.6 to 13.3 dB (schematic) and
+       the normal mode moves by 0.01 dB.
+     - The fault's entry in signoff/nilda.toml (fails = "spec:low_s21"), in CI.
+     - See README 3.4 for the CI run. Pass if caught.
 
 7. Findings of the coils plan
 -----------------------------

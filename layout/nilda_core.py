@@ -718,6 +718,25 @@ def gs_shunt(cin, x_m1, y_m1, rf):
     rect(M1, x_mg - 2.6, y_mg, x_mg - 1.6, y_mg + m.h)
     pad(M1, M3, x_mg - 2.1, y_mg + 0.5)
     rf.drop("VSS", x_mg - 2.1, y_mg + 0.5)
+    # Mkg, GB's keeper, under Mg: gate bar below on a drop to VDD, source on
+    # Metal1 to the ties, drain on Metal1 up and Metal2 west onto GB's plate
+    y_k = y_mg - 4.0
+    x_k = x_mg + 1.0
+    k = Mos("Mkg", x_k, y_k)
+    ky = k.gate_bar("bot", x_from=x_k - 0.655)
+    # the long gate's poly joined to its bar over the whole length
+    rect(GATPOLY, k.gates[0][0], y_k - 0.52, k.gates[0][1], y_k)
+    pad(M1, M3, x_k - 0.5, ky)
+    rf.drop("VDD", x_k - 0.5, ky)
+    a, b = k.strips[0]
+    rect(M1, a, y_k, b, y_k + k.h + 0.6)
+    rect(M1, x_mg - 2.6, y_k + k.h + 0.3, b, y_k + k.h + 0.6)
+    rect(M1, x_mg - 2.6, y_k + k.h + 0.3, x_mg - 1.6, y_mg)
+    c = k.xc(1)
+    y_j = y_mg + 0.75
+    rect(M1, c - 0.13, y_k, c + 0.13, y_j)
+    pad(M1, M2, c, y_j)
+    rect(M2, m.xc(drains[0]) - 0.155, y_j - 0.25, c + 0.195, y_j + 0.25)
 
 
 def gain_step(cd, cc, x_g3, vdd_port, rf):
@@ -767,7 +786,21 @@ def gain_step(cd, cc, x_g3, vdd_port, rf):
     # two ties, 3 um apart
     x_t = tile_taps("ntap", x_mq + 0.7, y_mq - 1.9, m.x1 - 0.7, y_mq - 0.9, 4.0, via=True)
     assert x_t <= m.x1
-    rect(NWELL, x_mq - 0.31, y_mq - 2.3, m.x1 + 0.31, y_mq + m.h + 0.31)
+    rect(NWELL, x_w - 0.3, y_mq - 2.3, m.x1 + 0.31, y_mq + m.h + 0.31)
+    # Mkq, Q's keeper, west of Mq in its well, under the VDD plate's side:
+    # source up to the plate's Metal2 (VDD), drain on Metal1 up to Q's strap,
+    # gate bar below, on Metal1 west past the plate to a drop to VSS
+    kq = Mos("Mkq", x_w + 1.2, y_mq + 3.0)
+    assert kq.x1 < x_mq - 1.5, "Mkq beside Mq"
+    gy = kq.gate_bar("bot", x_from=x_w - 1.0)
+    rect(GATPOLY, kq.gates[0][0], kq.y - 0.52, kq.gates[0][1], kq.y)
+    pad(M1, M3, x_w - 0.8, gy)
+    rf.drop("VSS", x_w - 0.8, gy)
+    a, b = kq.strips[0]
+    rect(M1, a, kq.y, b, kq.y + kq.h + 0.6)
+    pad(M1, M2, (a + b) / 2, kq.y + kq.h + 0.6)
+    c = kq.xc(1)
+    rect(M1, c - 0.13, kq.y, c + 0.13, y_q + 0.3)
     ns = len(m.strips)
     for i in range(ns):
         c = m.xc(i)

@@ -25,6 +25,10 @@ XCq     D1    Q     cap_cmim  w=51u    l=45.8u
 * Its strips are drawn on Metal1 to Metal3 only, as each metal more adds to
 * Q's capacitance to VDD, which loads the tank in the normal mode
 XMq     Q     LGB   VDD  VDD  sg13_lv_pmos  w=160u  l=0.13u  ng=16
+* Mkq: keeps Q at VDD while Mq is off, about 2 Mohm, far above Q's 0.2 pF at
+* 2.45 GHz; without it Q floated at DC and the model bench's operating point
+* at ss_cold (KLU) failed (doc/failures.md 50)
+XMkq    Q     VSS   VDD  VDD  sg13_lv_pmos  w=0.15u l=10u   ng=1
 * Cg: 0.2 pF from G1: as much of M1's drive as the normal mode allows. On the
 * RC extraction 0.2 pF with a 24 um Mg cut the low-gain S21 by 1.8 dB at tt and
 * moved P1dB at ss_cold from -10.04 to -8.39 dBm; 0.3 pF with 40 um, -7.69 dBm,
@@ -36,4 +40,6 @@ XRg     GA    GB    VSS  rppd  w=10u  l=0.9u
 * Mg: 24 um on at VGS = VDD with its source on S1, near VSS: about 15 ohm;
 * off, its drain's junction to the substrate behind Cg
 XMg     GB    LGH   S1   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=6
+* Mkg: keeps GB and GA at VSS while Mg is off, as Mkq keeps Q
+XMkg    GB    VDD   VSS  VSS  sg13_lv_nmos  w=0.15u l=10u   ng=1
 .ends nilda_gain

@@ -12,7 +12,9 @@ Magic-extracted netlist, with the wiring's resistance and capacitance, is what e
 simulates. Its coils are signed off as the specification's model of a shielded spiral; each coil
 also exists as a drawn cell with a model computed from its drawn geometry, and two variants of
 the macro on the drawn coils, with the board's Lg and with a dual-layer Lg on chip, are signed
-off beside it (section 3.2).
+off beside it (section 3.2). A second gain mode, selected by the LOWGAIN pin, takes the gain
+about 18 dB down and the input 1 dB compression point up to -8.5 dBm or more at every corner,
+for the strongest packets a receiver must take (section 3.4).
 
 To run what CI runs, type `make test` in the project's root, with the tools of section 2.1
 installed. It runs the unit tests first, then the sign-off of the macro, of the drawn core, of
@@ -31,17 +33,33 @@ The diagram shows the macro `nilda` between its board parts and the sequencer th
                          |  150 fF    Rb1  S1    Ld||Cd||Rd Rb3  VSS  Lo   Ro     |
                          |             |   Ls     VDD      |         VDD   VSS    |
  IREF (kit PMOS source) -+-[ nilda_pd: EN buffers, pull-downs, VCAS header, IREF cut-off ]-- EN
+                         |  [ nilda_pd: LOWGAIN inverters -> LGH, LGB                   ]-- LOWGAIN
                          |  [ nilda_bias: replicas of M1 and M3, followers, PRE switches ]-- PRE
                          |    X1 = FG1, X3 = FG3 (joined in the top cell)
+                         |  [ nilda_gain: G1 -Cg-Rg-Mg(LGH)- S1;  D1 -Cq-Mq(LGB)- VDD   ]
  nilda_seq (VDDD domain, 40 MHz) -- kit sg13g2 buffers on VDDD --> EN, PRE
+ radio's gain control (VDDD domain) ----------------------------------> LOWGAIN
 ```
+
+| pin | domain | function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| RFIN | RF | input, through the board's 8.2 nH Lg from the 50 ohm source |
+| RFOUT | RF | output into 50 ohm |
+| IREF | bias | 50 uA reference current in |
+| EN | VDDD | high: enabled; low: power-down |
+| PRE | VDDD | precharge pulse after EN, from the sequencer |
+| LOWGAIN | VDDD | low: the normal mode, every locked row; high: the low-gain mode. Static during a packet; it may change while EN is high or low |
 
 The coils Ls, Ld and Lo are the project's pi model of a shielded spiral (netlist/nilda_spiral.sp)
 and sit in the top cell `nilda` beside the core `nilda_core`, which holds every transistor, MIM
 and resistor. (In the drawn-coil variants of section 3.2 they are drawn cells instead, and Lg
 may sit on chip between the RFIN pad and Cin.) The pad estimate (150 fF) also sits in the top cell. Lg is a board part, one E12
 value (8.2 nH) for all corners, with Cin at 1.44 pF so that G1's node (about 1.9 pF) settles
-fast. Each replica loop closes through a long-L source follower whose
+fast. The gain-step network `nilda_gain` holds two switched shunts, each behind a
+capacitor so that no DC level moves with the mode: Cq and Mq from D1 to VDD, which cut
+stage 1's gain and the swing after it, and Cg, Rg and Mg across M1's gate and source, which
+take some of M1's drive. Each replica loop closes through a long-L source follower whose
 gate (FG1, FG3) is a port of the core, joined to the replica's drain (X1, X3) in the top cell, so
 that the loops bench can break it on the extracted core. While PRE is high, a transmission gate
 behind a 10 kohm resistor (G1 - Rp1 - switch - VG1, and the same on G3) halves each RF gate's
@@ -115,6 +133,7 @@ The Makefile's targets are listed below.
 | `make test` | the unit tests, then `signoff run` whole on every configuration, then each bench's run-minutes against its budget (what CI runs) |
 | `make signoff` | the `signoff run`s alone |
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
+| `make lowgain-tran` | the low-gain mode's transient at every corner (signoff/nilda_lowgain.toml: a wake with LOWGAIN high, then a drop and a rise of LOWGAIN; about 115 run-minutes, outside CI) |
 | `make pre-nf` | sp and noise on the schematic at the five corners with and without the precharge path, side by side (outside CI) |
 | `make crossings`, `make ron` | the design-time runs of design/nilda_design.toml (doc/crossings.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run_flow.sh) into build/flow |
@@ -347,8 +366,8 @@ The folders of the repository hold the following.
 
 | folder | contents |
 |---|---|
-| netlist/ | one block a file: bias, stage1, tank, stage2, pd, core, spiral, top; netlist/coils/ the drawn coils' cells, the variants' core, tank, output stage and top, and the generated coil models, routes and couplings |
-| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; the variants' decks (coils_*, coil); board parts; the sequencer's d_cosim driver and its decks around the model; minutes.toml, CI's run-minute budget |
+| netlist/ | one block a file: bias, stage1, tank, stage2, pd, gain, core, spiral, top; netlist/coils/ the drawn coils' cells, the variants' core, tank, output stage and top, and the generated coil models, routes and couplings |
+| bench/ | ngspice decks sp, noise, wake, supply, bias, loops and the schematic-only ron; the low-gain mode's low_sp, low_noise, low_compression, low_dc and low_wake; the variants' decks (coils_*, coil); board parts; the sequencer's d_cosim driver and its decks around the model; minutes.toml, CI's run-minute budget |
 | model/ | the Verilog-A model, the model bench that fits it at each corner and times READY against it, the sequencer's d_cosim bench around it, and its long curves |
 | flow/ | the sequencer's ORFS configuration, SDC and flow script |
 | layout/ | the gdstk script of the core, its KLayout PCell helper, its plot and the Magic script of its LEF abstract; the coils' table and script, and the variants' floorplan picture |

@@ -1,5 +1,14 @@
 # NILDA datasheet: duty-cycled 2.45 GHz low-noise amplifier, IHP SG13G2
 
+> **The low-gain mode.** Since the sign-off run named below, the macro has gained a second gain
+> mode (the LOWGAIN pin and the gain-step network netlist/nilda_gain.sp, README 3.4). Its
+> off branches load D1 and G1, so Cd (0.41 pF) and Cex (7 fF) were re-picked, and the RF band
+> of the drawn core was raised (270 by 215 um). This datasheet's figures are still those of the
+> runs each names, on the core before the gain step; against them the normal mode at tt reads
+> 0.14 dB less S21, 0.03 dB more NF and about 1 dB less return loss on the RC extraction
+> (doc/failures.md 48 and 49). README 3.1 gives every row from the CI run of the current
+> design. The low-gain mode's own datasheet section, with its model, is not written yet.
+
 ## 1. Description
 
 NILDA is a hard-IP low-noise amplifier for the 2.40 to 2.48 GHz receiver of a low-power radio. It

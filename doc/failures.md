@@ -584,3 +584,15 @@ ss_cold, cost the normal mode 0.43 dB of S21 and 0.09 dB of NF with Cex at 29 fF
 0.06 dB with Cex at 7 fF; 0.2 pF with Cex at 29 fF, 0.31 and 0.06 dB. The deck's levels were
 cut from seven to five (-20 to -2 dBm), as seven took 9 to 17 CPU-minutes a corner.
 
+
+## 50. Floating nodes behind the shunts' capacitors
+
+The CI run of commit 708033b (2026-12-25 19:24 UTC, clean clone) failed the model bench at
+ss_cold: its baseband deck, which runs with KLU, stopped with "Transient op failed, timestep
+too small" at its operating point, and the loops and noise benches at ss_cold needed ngspice's
+transient fallback. With their switches off, Q (between Cq and Mq) and GA and GB (between Cg,
+Rg and Mg) had no DC path but their junctions' leakage, which at -40 C is near nothing. Fix:
+two keepers of 0.15 by 10 um, Mkq from Q to VDD and Mkg from GB to VSS, each about 2 Mohm and
+on in both modes. The model bench then ran at ss_cold (20:00 UTC). In the low-gain mode Mkg
+carries S1's 20 mV to VSS, and the mode draws 0.03 uW more than the normal mode at ss_cold
+(bench/low_dc.sp, power_delta_uw), a ratio of 1.000004.
