@@ -718,7 +718,7 @@ def gs_shunt(cin, x_m1, y_m1, rf):
     rect(M1, x_mg - 2.6, y_mg, x_mg - 1.6, y_mg + m.h)
     pad(M1, M3, x_mg - 2.1, y_mg + 0.5)
     rf.drop("VSS", x_mg - 2.1, y_mg + 0.5)
-    # Mkg, GB's keeper, under Mg: gate bar below on a drop to VDD, source on
+    # Mkg, GB's keeper, under Mg: gate bar below on a drop to LGB, source on
     # Metal1 to the ties, drain on Metal1 up and Metal2 west onto GB's plate
     y_k = y_mg - 4.0
     x_k = x_mg + 1.0
@@ -727,7 +727,7 @@ def gs_shunt(cin, x_m1, y_m1, rf):
     # the long gate's poly joined to its bar over the whole length
     rect(GATPOLY, k.gates[0][0], y_k - 0.52, k.gates[0][1], y_k)
     pad(M1, M3, x_k - 0.5, ky)
-    rf.drop("VDD", x_k - 0.5, ky)
+    rf.drop("LGB", x_k - 0.5, ky)
     a, b = k.strips[0]
     rect(M1, a, y_k, b, y_k + k.h + 0.6)
     rect(M1, x_mg - 2.6, y_k + k.h + 0.3, b, y_k + k.h + 0.6)

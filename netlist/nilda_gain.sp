@@ -40,6 +40,8 @@ XRg     GA    GB    VSS  rppd  w=10u  l=0.9u
 * Mg: 24 um on at VGS = VDD with its source on S1, near VSS: about 15 ohm;
 * off, its drain's junction to the substrate behind Cg
 XMg     GB    LGH   S1   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=6
-* Mkg: keeps GB and GA at VSS while Mg is off, as Mkq keeps Q
-XMkg    GB    VDD   VSS  VSS  sg13_lv_nmos  w=0.15u l=10u   ng=1
+* Mkg: keeps GB and GA at VSS while Mg is off, as Mkq keeps Q; its gate on
+* LGB, so that it is off with Mg on and draws none of S1's current (tied to
+* VDD, it drew 1e-5 of the mode's power at ff_cold, doc/failures.md 50)
+XMkg    GB    LGB   VSS  VSS  sg13_lv_nmos  w=0.15u l=10u   ng=1
 .ends nilda_gain

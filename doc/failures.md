@@ -592,7 +592,7 @@ ss_cold: its baseband deck, which runs with KLU, stopped with "Transient op fail
 too small" at its operating point, and the loops and noise benches at ss_cold needed ngspice's
 transient fallback. With their switches off, Q (between Cq and Mq) and GA and GB (between Cg,
 Rg and Mg) had no DC path but their junctions' leakage, which at -40 C is near nothing. Fix:
-two keepers of 0.15 by 10 um, Mkq from Q to VDD and Mkg from GB to VSS, each about 2 Mohm and
-on in both modes. The model bench then ran at ss_cold (20:00 UTC). In the low-gain mode Mkg
+two keepers of 0.15 by 10 um, Mkq from Q to VDD and Mkg from GB to VSS, each about 2 Mohm,
+first both on in both modes. The model bench then ran at ss_cold (20:00 UTC). In the low-gain mode Mkg
 carries S1's 20 mV to VSS, and the mode draws 0.03 uW more than the normal mode at ss_cold
-(bench/low_dc.sp, power_delta_uw), a ratio of 1.000004.
+(bench/low_dc.sp, power_delta_uw), a ratio of 1.000004. The CI run of commit e32bb38 (20:01 UTC) then read a ratio of 1.00001 at ff_cold, over its row; with Mkg's gate on LGB, so that it is off in the low-gain mode, the mode draws 0.0005 to 0.0066 uW more than the normal mode, the three inverters' leakage in their other state (20:33 UTC).
