@@ -526,12 +526,13 @@ and results below.
        24 um) takes 1.8 dB of M1's drive as well (doc/failures.md 49). A G1-S1 branch strong
        enough to make the whole step had cost 8 dB of NF for 7 dB of gain (failures 44).
      - The mode's rows in signoff/nilda.toml at every corner (low_s21, low_gain_step, low_s11,
-       low_stability, low_p1db, low_nf), RC extraction: ``signoff sim`` of each bench on the
-       design of commit 708033b (2026-12-25 19:10 to 19:22 UTC) and CI's run of it.
-     - Low-gain S21 2.08 to 4.60 dB, 17.19 to 18.61 dB below the normal mode; S11 -12.66 to
-       -17.92 dB; least mu 1.0036; P1dB -8.52 (ss_cold) to -4.63 dBm; NF 4.89 to 8.11 dB.
-       Pass; the goals for S21 (2 to 6 dB), S11 and NF are met, P1dB's (-5 dBm) only at the
-       fast corners.
+       low_stability, low_p1db, low_nf), RC extraction, in the CI run of commit f45ff3d
+       (2026-12-25 20:32 UTC).
+     - Low-gain S21 2.09 to 4.61 dB, 17.07 to 18.39 dB below the normal mode; S11 -12.66 to
+       -17.91 dB; least mu 1.0035; P1dB -8.52 (ss_cold) to -4.65 dBm; NF 4.88 to 8.10 dB.
+       Pass; the goals for S21 (2 to 6 dB), S11 and NF are met, P1dB's (-5 dBm) only at
+       ff_hot. The normal mode's S21 at tt costs 0.30 dB against the plan's 0.2 dB
+       (signoff/pending, lowgain_normal_cost).
    * - L2
      - A mode change that moves a gate's DC level gets no precharge: the sequencer pulses PRE
        only after a wake, so G1 would re-settle through Rb1 alone (45 ns a tau at tt).
@@ -543,12 +544,13 @@ and results below.
      - The operating points of bench/low_dc.sp at every corner (rows low_dc_g1, low_dc_g3,
        low_dc_vg1, low_dc_vg3, low_power); the mode-change transient of ``make
        lowgain-tran`` (signoff/nilda_lowgain.toml), which probes G1, G3, VG1 and VG3.
-     - DC levels within 2e-5 mV; power the same to six digits (the inverters' leakage differs
-       by 0.0005 to 0.016 uW). In the transient (on the design before the gate-source shunt,
-       18:03 UTC) each gate's level across a change within 0.38 mV, the gain within 1 dB 3.1
-       to 9.9 ns after LOWGAIN's edge; G3's period mean swings by up to 27 mV for a while
-       after a change to the normal mode, from the -20 dBm tone's own rectification, and
-       returns with Rb3's tau. Pass.
+     - DC levels within 2.4e-5 mV and the power the same to six digits (the inverters' leakage
+       differs by 0.0005 to 0.0066 uW) in the CI run of commit f45ff3d (2026-12-25 20:32
+       UTC). In the transient (18:01 UTC, on the design before the gate-source shunt and the
+       keepers) each gate's level across a change within 0.38 mV, the gain within 1 dB 3.1 to
+       9.9 ns after LOWGAIN's edge; G3's period mean swings by up to 27 mV for a while after a
+       change to the normal mode, from the -20 dBm tone's own rectification, and returns with
+       Rb3's tau. Pass on the DC rows; the transient is not yet rerun on the final design.
    * - L3
      - The mode's transients would push CI past 30 minutes: a mode-change record and a
        low-gain wake cost about one wake deck each a corner.
@@ -558,8 +560,10 @@ and results below.
        recorded; the mode's sp, noise, DC and compression benches run in CI within
        bench/minutes.toml's 200 run-minutes (compression cut to five 30 ns levels).
      - CI's printed run-minutes and whole time (README 2.5).
-     - See README 2.5 for the CI run of this design. Pass if its time holds; the transient's
-       record stays outside CI.
+     - The CI run of commit f45ff3d (2026-12-25 20:32 UTC, clean clone, empty HOME) took
+       1,698 s, under 30 minutes, with ``make lowgain-tran`` running beside it at nice 19, and
+       printed 172.6 run-minutes of 200; the mode's benches 34.4 of them (compression 31.7).
+       Pass.
    * - L4
      - The example planted slip (swapped control phases) would be caught by the normal-mode
        rows, so it would show nothing of the low-gain rows.
@@ -568,7 +572,10 @@ and results below.
        it acts only with Mq on, so the low-gain S21 rises to 8.6 to 13.3 dB (schematic) and
        the normal mode moves by 0.01 dB.
      - The fault's entry in signoff/nilda.toml (fails = "spec:low_s21"), in CI.
-     - See README 3.4 for the CI run. Pass if caught.
+     - Caught in the CI run of commit f45ff3d (the macro's faults 5 of 5), with every normal
+       row passing on the unpatched tree; the fault's own run simulates the low_s21 row alone,
+       so the normal rows on the patched copy were read on the schematic only (S21 within
+       0.01 dB). Pass.
 
 7. Findings of the coils plan
 -----------------------------

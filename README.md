@@ -1,8 +1,8 @@
 # NILDA: duty-cycled 2.45 GHz low-noise amplifier on IHP SG13G2
 
 NILDA is a hard-IP low-noise amplifier for the receiver of a low-power radio. It wakes from
-power-down to within 1 dB of full gain in 43 to 83 ns, so the radio can sleep between packets
-without losing the preamble, and its noise figure on the extracted core stays under 1.65 dB at
+power-down to within 1 dB of full gain in 44 to 87 ns, so the radio can sleep between packets
+without losing the preamble, and its noise figure on the extracted core stays under 1.71 dB at
 every corner. The first stage is an inductively degenerated cascode with an LC drain tank, and a
 common-source stage with an L-C match drives the 50 ohm load. A replica bias mirror with
 precharge switches, a power-down network and a small wake sequencer in SystemVerilog complete the
@@ -154,49 +154,53 @@ fails nothing, since CPU time moves with the machine; a bench with no budget, a 
 that did not run, or a deck run without its CPU line fails. The planted faults' runs are not in
 the table: they run after the macro's benches, two cores a fault, about 3 minutes.
 
-The CI run of 2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281 with an empty
-HOME, 8 cores) took 1,104 s, against 2,055 s for commit 652850b: 53 s for the venv, the builds
-and the 394 unit tests, 864 s for the macro's benches and 181 s for its four planted faults; the
-four configurations beside it had ended by then (the last, the board variant, 3 s before the
-macro). The macro's, the core's and both variants' runs ended SIGNOFF PASS, the Lg cell's
-SIGNOFF OPEN on its three 'tool:' rows. It printed 119.8 run-minutes:
+The CI run of 2026-12-25 20:32 UTC (`.ci/run` on a clean clone of commit f45ff3d with an empty HOME, 8 cores) took 1,698 s with the low-gain mode's benches in, while `make lowgain-tran` ran beside it at
+nice 19; the macro's, the core's and both variants' runs ended SIGNOFF PASS, the Lg cell's
+SIGNOFF OPEN on its three 'tool:' rows, and every planted fault was caught (the macro's five, the
+low-gain Cq slip among them, in 380 s, and the core's one). It printed 172.6 run-minutes against the
+200 budgeted:
 
-| configuration | bench | budget | CI run | a corner |
-|---|---|---|---|---|
-| nilda | wake | 60 | 49.5 | 9.7 to 10.2 |
-| nilda | model | 24 | 19.9 | 3.9 to 4.4 |
-| nilda | sp, 10 mismatch samples at tt included | 11 | 9.2 | 0.4 to 0.9; the samples 6.1 |
-| nilda | noise, 10 mismatch samples at tt included | 1.5 | 0.8 | 0.05 to 0.10; the samples 0.45 |
-| nilda | supply | 9 | 7.2 | 0.9 to 2.5 |
-| nilda | loops | 7 | 4.4 | 0.85 to 0.92 |
-| nilda | rtl (wall time) | 1 | 0.2 | one run |
-| nilda | flow (wall time, two threads) | 3 | 1.3 | one run |
-| nilda_core | sp | 6 | 4.8 | 0.8 to 1.3 |
-| nilda_coils-board | coil, sp, noise, supply | 0.5, 5, 1, 10 | 0.0, 4.0, 0.5, 7.9 | supply 1.3 to 2.3 |
-| nilda_coils-onchip | coil, sp, noise, supply | 0.5, 5, 1, 8 | 0.0, 3.7, 0.4, 6.0 | supply 1.1 to 1.3 |
-| reserve | low-gain sp, noise, compression, DC levels | 4, 1, 15, 2 | not built | |
-| left | | 24.5 | | |
-| total | | 200 | 119.8 | |
+```
+== nilda: run-minutes of each run, one thread a run (mismatch: all samples summed; w: a command by its wall time)
+flow     tt 1.23 w  | 1.2 of 3
+loops    ff_cold 1.17, ff_hot 1.27, ss_cold 1.67, ss_hot 1.07, tt 1.63  | 6.8 of 7
+low_compression ff_cold 6.83, ff_hot 5.67, ss_cold 7.10, ss_hot 5.87, tt 6.20  | 31.7 of 41
+low_dc   ff_cold 0.17, ff_hot 0.08, ss_cold 0.22, ss_hot 0.15, tt 0.25  | 0.9 of 1.5
+low_noise ff_cold 0.03, ff_hot 0.05, ss_cold 0.05, ss_hot 0.05, tt 0.07  | 0.2 of 1
+low_sp   ff_cold 0.27, ff_hot 0.32, ss_cold 0.28, ss_hot 0.32, tt 0.42  | 1.6 of 3
+model    ff_cold 4.08, ff_hot 4.29, ss_cold 4.00, ss_hot 4.01, tt 4.59  | 21.0 of 24
+noise    ff_cold 0.07, ff_hot 0.07, ss_cold 0.07, ss_hot 0.05, tt 0.10, tt mismatch (10) 0.73  | 1.1 of 1.5
+rtl      tt 0.25 w  | 0.3 of 1
+sp       ff_cold 0.52, ff_hot 0.60, ss_cold 0.57, ss_hot 0.52, tt 1.30, tt mismatch (10) 6.40  | 9.9 of 11
+supply   ff_cold 0.95, ff_hot 0.87, ss_cold 1.63, ss_hot 1.48, tt 1.18  | 6.1 of 9
+wake     ff_cold 10.68, ff_hot 10.43, ss_cold 10.95, ss_hot 11.05, tt 11.02  | 54.1 of 60
+total    134.9 run-minutes of 163
+== nilda_core: run-minutes of each run, one thread a run (mismatch: all samples summed; w: a command by its wall time)
+sp       ff_cold 0.97, ff_hot 0.98, ss_cold 1.67, ss_hot 0.93, tt 0.97  | 5.5 of 6
+total    5.5 run-minutes of 6
+== nilda_coils-board: run-minutes of each run, one thread a run (mismatch: all samples summed; w: a command by its wall time)
+coil     ff_cold 0.00, ff_hot 0.00, ss_cold 0.00, ss_hot 0.00, tt 0.00  | 0.0 of 0.5
+noise    ff_cold 0.10, ff_hot 0.12, ss_cold 0.10, ss_hot 0.10, tt 0.10  | 0.5 of 1
+sp       ff_cold 1.03, ff_hot 1.13, ss_cold 1.07, ss_hot 1.05, tt 1.03  | 5.3 of 5  OVER BUDGET
+supply   ff_cold 1.67, ff_hot 1.58, ss_cold 1.80, ss_hot 1.78, tt 3.65  | 10.5 of 10  OVER BUDGET
+total    16.3 run-minutes of 16.5
+== nilda_coils-onchip: run-minutes of each run, one thread a run (mismatch: all samples summed; w: a command by its wall time)
+coil     ff_cold 0.00, ff_hot 0.00, ss_cold 0.00, ss_hot 0.00, tt 0.00  | 0.0 of 0.5
+noise    ff_cold 0.10, ff_hot 0.10, ss_cold 0.13, ss_hot 0.18, tt 0.08  | 0.6 of 1
+sp       ff_cold 0.92, ff_hot 0.98, ss_cold 0.95, ss_hot 1.90, tt 1.73  | 6.5 of 5  OVER BUDGET
+supply   ff_cold 1.83, ff_hot 1.63, ss_cold 1.82, ss_hot 1.75, tt 1.82  | 8.8 of 8  OVER BUDGET
+total    15.9 run-minutes of 14.5  OVER BUDGET
+== all 4 runs: 172.6 run-minutes of the 200 budgeted
+```
 
-The run held its figures against the budget's first figures, which were lower for the model
-(22), the supply (8) and the variants' sp (4), noise (0.5) and on-chip supply (7); it printed
-OVER BUDGET for the board variant's noise (0.55 against 0.5), and those budgets were raised
-after it. The Lg cell's configuration runs no bench. The CI run of commit c0c5c54 (2026-12-25
-15:38 UTC, clean clone, empty HOME), which holds these budgets and changes only documents
-besides, took 1,133 s with the same verdicts and printed 122.4 run-minutes (wake 10.1 to 10.5 a
-corner), none over its budget. The CI run of commit c86096a (16:02 UTC, a clean clone in a
-`mktemp -d` folder, empty HOME) took 1,123 s with the same verdicts and 119.7 run-minutes, and
-printed OVER BUDGET for the on-chip variant's supply deck: 8.2 against its 8 (6.0 and 6.5 in the
-runs of dbb7281 and e07374a; its tt run read 2.57 against 1.28 in the run of dbb7281). The budget is left as
-it stands: CPU time moves with the machine's load, and a figure over its budget fails nothing.
-
-A bench that would take its configuration over its budget runs as a make target, with its
-results recorded, as the wake with PRE held low (`make wake-nopre`) and the board variant's wake
-(`make coils-wake`) do. The reserve holds the low-gain mode's sp, noise, compression and DC-level
-benches, five corners each. Its RF transient (a wake with LOWGAIN high, then a drop and a rise of
-LOWGAIN, with flat tails) is about twice the wake deck's record, about 100 run-minutes over the
-five corners, and does not fit in the 24.5 left: it becomes a make target unless its record is
-shortened.
+The low-gain mode's compression deck is the largest of its benches: five levels of 30 ns at a
+10 ps step, 5.7 to 7.6 CPU-minutes a corner. Its transient (a wake with LOWGAIN high, then a
+drop and a rise of LOWGAIN) took 22 to 24 CPU-minutes a corner, about 115 over the five corners,
+which the budget cannot hold: it runs as `make lowgain-tran`, its results recorded in section
+3.4. Figures marked OVER BUDGET are printed and fail nothing: the drawn core's and the variants'
+runs run at nice 19 beside the macro's, and CPU time reads up to a third higher on a busy
+machine. The earlier CI run of commit dbb7281 (2026-12-25 15:16 UTC, before the low-gain mode)
+took 1,104 s and printed 119.8 run-minutes.
 
 The wake deck was the longest run. ngspice tightens the truncation tolerance from 7 to 1 in a
 deck with XSPICE devices (the sequencer in d_cosim), which held its step near 7 ps whatever the
@@ -212,11 +216,10 @@ at tt, ss_cold and ff_hot but the power-down current at ss_cold (0.117 nA, withi
 ### 3.1 The specification's rows
 
 The table below gives every locked row, and the project's own rows marked as such, from `signoff run signoff/nilda.toml` in the CI run of
-2026-12-25 15:16 UTC (`.ci/run` on a clean clone of commit dbb7281 with an empty HOME), which
-ended SIGNOFF PASS on the macro, the core and both drawn-coil variants. Its figures read as in
-the CI run of 02:28 UTC (commit 07fa13e) at the precision given, but for the rows of the wake
-bench, whose deck changed for CI's time (section 2.5): the settled gain reads 0.01 to 0.03 dB
-lower and the release step moves by 0.002 dB at most. The core is simulated as extracted by Magic with its wiring resistance and
+2026-12-25 20:32 UTC (`.ci/run` on a clean clone of commit f45ff3d with an empty HOME), which
+ended SIGNOFF PASS on the macro, the core and both drawn-coil variants, with the low-gain mode
+built (section 3.4); its gain-step devices cost the normal mode 0.30 dB of S21 and 0.05 dB of
+NF at tt against the CI run of commit dbb7281, before it. The core is simulated as extracted by Magic with its wiring resistance and
 capacitance (`parasitics = "rc"`, as the lock sets it) in every bench. Power is locked at tt
 alone, as the specification states it. The source column names the netlist that the sign-off
 simulated. The wake bench, which gives the function and wake-up rows, also holds the kit's
@@ -225,26 +228,26 @@ schematic, although the core in them is the same extraction.
 
 | row | limit | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
-| function, wake bench gain at tt | >= 12 dB | 21.35 dB | tt | | extraction, kit buffers schematic |
-| function, every corner | >= 12 dB | 20.11 dB | ss_hot | 20.11 to 22.18 dB | extraction, kit buffers schematic |
-| gain, S21 at 2.45 GHz | >= 12 dB | 20.25 dB | ss_hot | 20.25 to 22.22 dB | extraction |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -12.17 dB | ff_hot | -14.51 to -12.17 dB | extraction |
-| stability, least mu 0.1 to 10 GHz | > 1 | 1.0037 | ss_hot | 1.0037 to 1.0041 | extraction |
-| replica loops, least phase margin, PRE low and high | >= 45 deg | 65.6 deg | ff_cold | 65.6 to 72.3 deg | extraction |
-| NF at 2.45 GHz | <= 4.5 dB | 1.65 dB | ss_hot | 1.07 to 1.65 dB | extraction |
-| wake-up to 1 dB of final | <= 1000 ns | 82.5 ns | ss_cold | 43.2 to 82.5 ns | extraction, kit buffers schematic |
-| wake-up, stretch | <= 300 ns | 82.5 ns | ss_cold | met | extraction, kit buffers schematic |
-| supply power enabled (tt) | <= 12 mW | 9.32 mW | tt | | extraction |
-| power-down current, VDD + IREF | <= 5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
-| gain, 10 mismatch samples (tt) | >= 12 dB | 20.89 dB | tt | 20.89 to 22.30 dB | extraction |
-| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.39 dB | tt | 1.31 to 1.39 dB | extraction |
-| model gain against the extraction's transient gain at -40 dBm | <= 0.5 dB | 0.033 dB | ss_cold | 0.004 to 0.033 dB | model and extraction |
-| IIP3 on the model, stretch | >= -10 dBm | -8.28 dBm | ff_cold | -8.28 to -6.82 dBm | model |
+| function, wake bench gain at tt | >= 12 dB | 21.04 dB | tt |  | extraction, kit buffers schematic |
+| function, every corner | >= 12 dB | 19.89 dB | ss_hot | 19.89 to 21.84 dB | extraction, kit buffers schematic |
+| gain, S21 at 2.45 GHz | >= 12 dB | 20.02 dB | ss_hot | 20.02 to 21.90 dB | extraction |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -11.97 dB | ff_hot | -12.66 to -11.97 dB | extraction |
+| stability, least mu 0.1 to 10 GHz | > 1 | 1.0031 | ss_hot | 1.0031 to 1.0036 | extraction |
+| replica loops, least phase margin, PRE low and high | >= 45 deg | 65.5 deg | ff_cold | 65.5 to 72.5 deg | extraction |
+| NF at 2.45 GHz | <= 4.5 dB | 1.70 dB | ss_hot | 1.11 to 1.70 dB | extraction |
+| wake-up to 1 dB of final | <= 1000 ns | 86.9 ns | ss_cold | 43.9 to 86.9 ns | extraction, kit buffers schematic |
+| wake-up, stretch | <= 300 ns | 86.9 ns | ss_cold | met | extraction, kit buffers schematic |
+| supply power enabled (tt) | <= 12 mW | 9.31 mW | tt |  | extraction |
+| power-down current, VDD + IREF | <= 5 uA | 0.6636 uA | ff_hot | 0.0003111 to 0.6636 uA | extraction |
+| gain, 10 mismatch samples (tt) | >= 12 dB | 20.05 dB | tt | 20.05 to 21.61 dB | extraction |
+| NF, 10 mismatch samples (tt) | <= 4.5 dB | 1.45 dB | tt | 1.37 to 1.45 dB | extraction |
+| model gain against the extraction's transient gain at -40 dBm | <= 0.5 dB | 0.032 dB | ss_cold | 0.009 to 0.032 dB | model and extraction |
+| IIP3 on the model, stretch | >= -10 dBm | -8.00 dBm | ff_cold | -8.00 to -6.70 dBm | model |
 | sequencer bench failures, unknowns (Icarus and d_cosim around the model) | 0, 0 | 0, 0 | | | Icarus, model |
 | sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 11.13 ns | slow | | routed netlist |
 | sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.10 ns | fast | | routed netlist |
 | sequencer detailed-route violations | 0 | 0 | | | routed layout |
-| project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 914.6 ns | ss_cold | 914.6 to 955.7 ns | model |
+| project row: READY after the model's gain is within 1 dB, margin | > 0 ns | 904.7 ns | ss_cold | 904.7 to 954.0 ns | model |
 | project row: READY bench failures around the fitted model | 0 | 0 | | every corner | model |
 
 The design budgets of the architecture that the benches print and that are met are the
@@ -257,31 +260,32 @@ extraction): 81.6 ns at tt and 105.5 ns at ss_cold.
 
 | project row | budget | worst | corner | range over the five corners | source |
 |---|---|---|---|---|---|
-| budget_power, supply power enabled (tt) | <= 10 mW | 9.32 mW | tt | | extraction |
-| budget_stage1_current | 4.25 to 5.75 mA | 4.34 mA | ss_cold | 4.34 to 5.40 mA | extraction |
-| budget_gain_worst, S21 | >= 13.5 dB | 20.25 dB | ss_hot | 20.25 to 22.22 dB | extraction |
-| budget_gain_ff_cold, S21 (ff_cold) | <= 24 dB | 22.22 dB | ff_cold | | extraction |
-| budget_gain_tt, S21 (tt) | 16 to 22 dB | 21.44 dB | tt | | extraction |
-| budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -13.61 dB | tt | | extraction |
-| budget_nf_tt, NF (tt) | <= 3.5 dB | 1.36 dB | tt | | extraction |
-| budget_nf, NF | <= 4.2 dB | 1.65 dB | ss_hot | 1.07 to 1.65 dB | extraction |
-| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 72.3 deg | ss_hot | 72.3 to 82.8 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
-| budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.6 deg | ff_cold | 71.6 to 74.4 deg | extraction |
-| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 71.4 deg | ss_hot | 71.4 to 79.1 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
-| budget_loop3_pre_pm, stage 2 loop, PRE high | >= 60 deg | 65.6 deg | ff_cold | 65.6 to 72.3 deg | extraction |
+| budget_power, supply power enabled (tt) | <= 10 mW | 9.31 mW | tt |  | extraction |
+| budget_stage1_current | 4.25 to 5.75 mA | 4.33 mA | ss_cold | 4.33 to 5.39 mA | extraction |
+| budget_gain_worst, S21 | >= 13.5 dB | 20.02 dB | ss_hot | 20.02 to 21.90 dB | extraction |
+| budget_gain_ff_cold, S21 (ff_cold) | <= 24 dB | 21.90 dB | ff_cold |  | extraction |
+| budget_gain_tt, S21 (tt) | 16 to 22 dB | 21.14 dB | tt |  | extraction |
+| budget_s11_tt, worst S11 in band (tt) | <= -12 dB | -12.66 dB | tt |  | extraction |
+| budget_nf_tt, NF (tt) | <= 3.5 dB | 1.41 dB | tt |  | extraction |
+| budget_nf, NF | <= 4.2 dB | 1.70 dB | ss_hot | 1.11 to 1.70 dB | extraction |
+| budget_loop1_pm, stage 1 loop, PRE low | >= 60 deg | 72.3 deg | ss_hot | 72.3 to 82.9 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
+| budget_loop3_pm, stage 2 loop, PRE low | >= 60 deg | 71.5 deg | ff_cold | 71.5 to 74.6 deg | extraction |
+| budget_loop1_pre_pm, stage 1 loop, PRE high | >= 60 deg | 71.6 deg | ss_hot | 71.6 to 79.4 deg | extraction (the loops deck's Ls at k 0.35 since commit a82129b) |
+| budget_loop3_pre_pm, stage 2 loop, PRE high | >= 60 deg | 65.5 deg | ff_cold | 65.5 to 72.5 deg | extraction |
 | budget_loop1_gain, stage 1 loop DC gain | >= 20 dB | 23.5 dB | ff_hot | 23.5 to 33.3 dB | extraction |
-| budget_loop3_gain, stage 2 loop DC gain | >= 20 dB | 20.7 dB | ss_cold | 20.7 to 24.2 dB | extraction |
+| budget_loop3_gain, stage 2 loop DC gain | >= 20 dB | 20.5 dB | ss_cold | 20.5 to 24.2 dB | extraction |
 | budget_headroom_x1, VDD - X1 | >= 170 mV | 193 mV | ss_cold | 193 to 693 mV | extraction |
 | budget_headroom_x3, VDD - X3 | >= 170 mV | 180 mV | ss_cold | 180 to 661 mV | extraction |
-| budget_pd_current, VDD + IREF | <= 2.5 uA | 0.63 uA | ff_hot | 0.0001 to 0.63 uA | extraction |
-| budget_wake, EN to 1 dB of final, 200 ns PRE pulse | <= 100 ns | 82.5 ns | ss_cold | 43.2 to 82.5 ns | extraction, kit buffers schematic |
-| budget_release, gain step at PRE's fall | <= 0.3 dB | 0.048 dB | ff_cold | 0.021 to 0.048 dB | extraction, kit buffers schematic |
-| budget_area, drawn core | <= 250,000 um2 | 45,643 um2 | | | layout |
+| budget_pd_current, VDD + IREF | <= 2.5 uA | 0.6636 uA | ff_hot | 0.0003111 to 0.6636 uA | extraction |
+| budget_wake, EN to 1 dB of final, 200 ns PRE pulse | <= 100 ns | 86.9 ns | ss_cold | 43.9 to 86.9 ns | extraction, kit buffers schematic |
+| budget_release, gain step at PRE's fall | <= 0.3 dB | 0.069 dB | ss_cold | 0.041 to 0.069 dB | extraction, kit buffers schematic |
+| budget_area, drawn core | <= 250,000 um2 | 57,696 um2 |  |  | layout |
 
 `signoff run signoff/nilda_core.toml` on the drawn core alone, in the same CI run, ended SIGNOFF
 PASS: zero DRC errors in the kit's decks, LVS matched, the LEF abstract of `make lef` held to the
-layout by the lef check, and core_gain 20.25 to 22.22 dB over the five corners. The planted
-faults are caught: the stage-1 replica left at its old finger width fails the power row (14.07 mW
+layout by the lef check, and core_gain 20.02 to 21.90 dB over the five corners. The planted
+faults are caught in this run; the figures quoted for them are from the CI run of commit
+dbb7281, before the low-gain mode: the stage-1 replica left at its old finger width fails the power row (14.07 mW
 at tt), the VCAS header wired to ENH instead of ENB fails the power-down row (234.8 to 484.4 uA),
 the PRE counter slip fails the sequencer bench (149 failures), a via left out of the replica
 cascode's gate fails LVS, and Cvb drawn at the far end of VCAS's route, 130 ohm from M2's gate,
@@ -341,6 +345,57 @@ The bias bench (bench/bias.sp with meas/bias_post.py) has no row of the specific
 (section 3) only, from `make crossings` on the schematic, run 2026-12-24 01:14 UTC at commit
 c86e77c.
 
+### 3.4 The low-gain mode
+
+LOWGAIN high selects a second gain mode for the strongest packets a receiver must take, up to
+-10 dBm at the antenna, where the normal mode (P1dB near -17 dBm) would clip. Two switched shunts
+of `nilda_gain`, each behind a capacitor so that no DC level moves with the mode, make the step:
+Cq (3.5 pF) and Mq (160 um PMOS) short the drain tank at D1 to VDD, which cuts stage 1's gain and
+the swing that M2 and stage 2 see, and Cg (0.2 pF), Rg (30 ohm) and Mg (24 um NMOS) across M1's
+gate and source take about 1.8 dB of M1's drive, and with it M1's own compression at the slow
+corners. The hand analysis, the first runs and each step on the way are in doc/design_review.rst
+(L1 to L4) and doc/failures.md (44 to 50). The mode's rows are the project's own (low_* in
+signoff/nilda.toml); the locked rows stay on the normal mode. The figures below are from
+`signoff run signoff/nilda.toml` in the CI run of 2026-12-25 20:32 UTC (`.ci/run` on a clean clone of commit f45ff3d with an empty HOME, 8 cores), RC extraction:
+
+| row | limit | worst | corner | range over the five corners |
+|---|---|---|---|---|
+| low_s21, S21 at 2.45 GHz | -2 to 8 dB (goal 2 to 6) | 2.09 dB | ss_hot | 2.09 to 4.61 dB |
+| low_gain_step, S21 below the normal mode's | >= 14 dB | 17.07 dB | ff_hot | 17.07 to 18.39 dB |
+| low_s11, worst 2.40 to 2.48 GHz | <= -8 dB (goal -10) | -12.66 dB | ss_hot | -17.91 to -12.66 dB |
+| low_stability, least mu 0.1 to 10 GHz | > 1 | 1.0035 | ss_cold | 1.0035 to 1.0039 |
+| low_p1db, input P1dB (30 ns levels) | >= -10 dBm (goal -5) | -8.52 dBm | ss_cold | -8.52 to -4.65 dBm |
+| low_nf, NF at 2.45 GHz | <= 12 dB (goal 10) | 8.10 dB | ss_hot | 4.88 to 8.10 dB |
+| low_power, power over the normal mode's | <= 1 | 1.00000 | tt | 1.00000 to 1.00000 |
+| low_dc_g1, g3, vg1, vg3, DC levels against the normal mode | <= 10 mV | 2.4e-05 mV | | all four within 2.4e-05 mV |
+| low_pd_current, LOWGAIN high at VDDD and at 1.08 V | <= 1 uA | 0.679 uA | ff_hot | 0.000674 to 0.679 uA |
+
+The mode draws the normal mode's power: its operating points differ only by the LOWGAIN
+inverters' leakage in their other state, 0.0005 to 0.0066 uW, which the six digits that the deck
+prints the ratio with do not show. In the normal mode the added devices cost 0.30 dB of S21 and
+0.048 dB of NF at tt, against the last figures of the core before the gain step (21.44 dB and
+1.36 dB in the CI run of commit dbb7281), and S11 at tt moved from -13.61 to -12.66 dB. The
+mode's plan allows 0.2 and 0.05 dB: NF is within it, S21 is not, and stands in signoff/pending
+(lowgain_normal_cost) after the three attempts of doc/failures.md 48 to 50, the best of which,
+before the gate-source shunt and the keepers, read 0.12 dB. The planted fault that draws Cq at 1.35 pF in place of 3.5 pF,
+which acts only with LOWGAIN high, was caught by the low_s21 row in the same run.
+
+The mode's transient, one record a corner that wakes with LOWGAIN high, then drops LOWGAIN and
+raises it again with a -20 dBm tone, took 22 to 24 CPU-minutes a corner, about 115 run-minutes
+over the five, which CI's budget cannot hold beside the macro's benches (section 2.5); it runs
+as `make lowgain-tran` (signoff/nilda_lowgain.toml, the RC extraction, its own rows) and its
+results are recorded here. Its one complete run so far (2026-12-25 18:01 UTC, RC extraction) was on
+the design before the gate-source shunt, the keepers and the re-picked Cex: a wake with
+LOWGAIN high to the low gain within 1 dB in 43.3 (ff_hot) to 83.4 ns (ss_cold), against 300 ns
+(goal 100); LOWGAIN's fall to the normal gain within 1 dB in 6.0 to 9.9 ns and its rise back in
+3.1 to 4.4 ns, against 100 ns (goal 50); G1, G3, VG1 and VG3 at the same DC level, over 100 ns
+before a change against 120 to 220 ns after it, within 0.38 mV (at most 10). After a change to
+the normal mode G3's period mean moves by up to 27 mV for a while, the -20 dBm tone's own
+rectification in M3's gate, which any change of level brings in that mode, and comes back with
+Rb3's tau; the gain is within 1 dB long before. CPU: 1,326 to 1,428 s a corner. A run on the
+design of commit e32bb38 at nice 19 beside two CI runs did not end within the bench's 60-minute
+time-out; the design as it stands has not had a complete run of the transient yet.
+
 ## 4. Sign-off
 
 The sign-off holds each figure to the locked limits in signoff/nilda.limits.toml (the macro, kind
@@ -349,7 +404,8 @@ drawn core, kind analog, with DRC, LVS, extraction and the LEF abstract). Two mo
 configurations are the project's own: signoff/nilda_coils.toml (kind analog) signs off the
 drawn coil cells (DRC, LVS against the kit's inductor2, the project's own extraction) and the two
 drawn-coil variants on the specification's limits as its own rows; signoff/nilda_lgs.toml holds
-the on-chip Lg's cell to the kit's DRC. Rows and parts not met or not built yet stand in
+the on-chip Lg's cell to the kit's DRC; signoff/nilda_lowgain.toml holds the low-gain mode's
+transient rows on the drawn core, run by `make lowgain-tran` outside CI. Rows and parts not met or not built yet stand in
 signoff/pending, which CI prints. Every locked row is met; the macro's, the core's and both
 variants' runs end SIGNOFF PASS, and the Lg cell's SIGNOFF OPEN. The list holds three 'tool:'
 rows of the Lg's cell (its LVS, its extraction and its own bench: the kit has no device for a
@@ -357,7 +413,8 @@ dual-layer winding, section 3.2), and, under keys of the project's own that hold
 the sign-off: the own script for LU.b and the wide-metal spacing rules, which is not written
 because the sign-off's DRC runs the kit's deck that holds exactly those rules; and the design
 budgets that are missed (the stage 2 and bias currents, mu from 0.5 GHz and the wiring's cost
-in S21, in the variants as in the macro). The budgets that are met are the project's own budget_* rows
+in S21, in the variants as in the macro), and the low-gain mode's cost in the normal mode's
+S21 at tt (lowgain_normal_cost, section 3.4). The budgets that are met are the project's own budget_* rows
 (section 3.1).
 
 ## 5. Files
