@@ -546,17 +546,17 @@ and results below.
        lowgain-tran`` (signoff/nilda_lowgain.toml), which probes G1, G3, VG1 and VG3.
      - DC levels within 2.4e-5 mV and the power the same to six digits (the inverters' leakage
        differs by 0.0005 to 0.0066 uW) in the CI run of commit f45ff3d (2026-12-25 20:32
-       UTC). In the transient (18:01 UTC, on the design before the gate-source shunt and the
-       keepers) each gate's level across a change within 0.38 mV, the gain within 1 dB 3.1 to
-       9.9 ns after LOWGAIN's edge; G3's period mean swings by up to 27 mV for a while after a
-       change to the normal mode, from the -20 dBm tone's own rectification, and returns with
-       Rb3's tau. Pass on the DC rows; the transient is not yet rerun on the final design.
+       UTC). In the transient (``make lowgain-tran`` on commit 377887c, 2026-12-25 21:02 UTC,
+       SIGNOFF PASS) each gate's level across a change within 0.37 mV, the gain within 1 dB
+       3.2 to 10.3 ns after LOWGAIN's edge, the wake with LOWGAIN high 44.8 to 87.9 ns; G3's
+       period mean swings by up to 20 mV for a while after a change to the normal mode, from
+       the -20 dBm tone's own rectification, and returns with Rb3's tau. Pass.
    * - L3
      - The mode's transients would push CI past 30 minutes: a mode-change record and a
        low-gain wake cost about one wake deck each a corner.
      - medium
-     - One transient a corner (a wake with LOWGAIN high, then low, then high), which took 22 to
-       24 CPU-minutes a corner and runs as ``make lowgain-tran`` outside CI, its results
+     - One transient a corner (a wake with LOWGAIN high, then low, then high), which took 25.6
+       to 27.1 CPU-minutes a corner and runs as ``make lowgain-tran`` outside CI, its results
        recorded; the mode's sp, noise, DC and compression benches run in CI within
        bench/minutes.toml's 200 run-minutes (compression cut to five 30 ns levels).
      - CI's printed run-minutes and whole time (README 2.5).

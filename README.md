@@ -133,7 +133,7 @@ The Makefile's targets are listed below.
 | `make test` | the unit tests, then `signoff run` whole on every configuration, then each bench's run-minutes against its budget (what CI runs) |
 | `make signoff` | the `signoff run`s alone |
 | `make wake-nopre` | the wake bench at tt and ss_cold with a sequencer that never pulses PRE (outside CI) |
-| `make lowgain-tran` | the low-gain mode's transient at every corner (signoff/nilda_lowgain.toml: a wake with LOWGAIN high, then a drop and a rise of LOWGAIN; about 115 run-minutes, outside CI) |
+| `make lowgain-tran` | the low-gain mode's transient at every corner (signoff/nilda_lowgain.toml: a wake with LOWGAIN high, then a drop and a rise of LOWGAIN; about 130 run-minutes, outside CI) |
 | `make pre-nf` | sp and noise on the schematic at the five corners with and without the precharge path, side by side (outside CI) |
 | `make crossings`, `make ron` | the design-time runs of design/nilda_design.toml (doc/crossings.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run_flow.sh) into build/flow |
@@ -195,7 +195,7 @@ total    15.9 run-minutes of 14.5  OVER BUDGET
 
 The low-gain mode's compression deck is the largest of its benches: five levels of 30 ns at a
 10 ps step, 5.7 to 7.6 CPU-minutes a corner. Its transient (a wake with LOWGAIN high, then a
-drop and a rise of LOWGAIN) took 22 to 24 CPU-minutes a corner, about 115 over the five corners,
+drop and a rise of LOWGAIN) took 25.6 to 27.1 CPU-minutes a corner, 130.8 over the five corners,
 which the budget cannot hold: it runs as `make lowgain-tran`, its results recorded in section
 3.4. Figures marked OVER BUDGET are printed and fail nothing: the drawn core's and the variants'
 runs run at nice 19 beside the macro's, and CPU time reads up to a third higher on a busy
@@ -381,20 +381,17 @@ before the gate-source shunt and the keepers, read 0.12 dB. The planted fault th
 which acts only with LOWGAIN high, was caught by the low_s21 row in the same run.
 
 The mode's transient, one record a corner that wakes with LOWGAIN high, then drops LOWGAIN and
-raises it again with a -20 dBm tone, took 22 to 24 CPU-minutes a corner, about 115 run-minutes
+raises it again with a -20 dBm tone, took 25.6 to 27.1 CPU-minutes a corner, 130.8 run-minutes
 over the five, which CI's budget cannot hold beside the macro's benches (section 2.5); it runs
 as `make lowgain-tran` (signoff/nilda_lowgain.toml, the RC extraction, its own rows) and its
-results are recorded here. Its one complete run so far (2026-12-25 18:01 UTC, RC extraction) was on
-the design before the gate-source shunt, the keepers and the re-picked Cex: a wake with
-LOWGAIN high to the low gain within 1 dB in 43.3 (ff_hot) to 83.4 ns (ss_cold), against 300 ns
-(goal 100); LOWGAIN's fall to the normal gain within 1 dB in 6.0 to 9.9 ns and its rise back in
-3.1 to 4.4 ns, against 100 ns (goal 50); G1, G3, VG1 and VG3 at the same DC level, over 100 ns
-before a change against 120 to 220 ns after it, within 0.38 mV (at most 10). After a change to
-the normal mode G3's period mean moves by up to 27 mV for a while, the -20 dBm tone's own
-rectification in M3's gate, which any change of level brings in that mode, and comes back with
-Rb3's tau; the gain is within 1 dB long before. CPU: 1,326 to 1,428 s a corner. A run on the
-design of commit e32bb38 at nice 19 beside two CI runs did not end within the bench's 60-minute
-time-out; the design as it stands has not had a complete run of the transient yet.
+results are recorded here. The run of `make lowgain-tran` on the design of commit 377887c (2026-12-25 21:02 UTC, RC extraction, SIGNOFF PASS) read, over the five corners: the wake
+with LOWGAIN high to the low gain within 1 dB 44.8 (ff_hot) to 87.9 (ss_cold) ns (at most 300, goal 100); LOWGAIN's
+fall to the normal gain within 1 dB 6.3 (ff_cold) to 10.3 (ss_hot) ns, its rise back 3.2 (ff_cold) to 4.7 (ss_hot) ns (at most
+100, goal 50); G1, G3, VG1 and VG3 at the same DC level before and after each change within
+0.37 mV (at most 10). After a change to the normal mode, G3's period mean moves by up to
+20 mV for a while, the -20 dBm tone's own rectification in M3's gate, which any change
+of level brings in that mode, and comes back with Rb3's tau; the gain is within 1 dB long
+before. CPU seconds a corner: tt 1549, ss_hot 1537, ss_cold 1623, ff_cold 1603, ff_hot 1536. A run at nice 19 beside two CI runs had not ended within the bench's earlier 60-minute time-out, now 90.
 
 ## 4. Sign-off
 
