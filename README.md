@@ -377,7 +377,9 @@ prints the ratio with do not show. In the normal mode the added devices cost 0.3
 1.36 dB in the CI run of commit dbb7281), and S11 at tt moved from -13.61 to -12.66 dB. The
 mode's plan allows 0.2 and 0.05 dB: NF is within it, S21 is not, and stands in signoff/pending
 (lowgain_normal_cost) after the three attempts of doc/failures.md 48 to 50, the best of which,
-before the gate-source shunt and the keepers, read 0.12 dB. The planted fault that draws Cq at 1.35 pF in place of 3.5 pF,
+before the gate-source shunt and the keepers, read 0.12 dB. Two figures that own rows guard moved the wrong way and stay within them: the wake with
+the PRE pulse reads 43.9 to 86.9 ns (82.5 ns worst before, budget_wake at most 100) and the
+release step 0.041 to 0.069 dB (0.048 dB before, budget_release at most 0.3). The planted fault that draws Cq at 1.35 pF in place of 3.5 pF,
 which acts only with LOWGAIN high, was caught by the low_s21 row in the same run.
 
 The mode's transient, one record a corner that wakes with LOWGAIN high, then drops LOWGAIN and
