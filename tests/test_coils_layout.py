@@ -26,7 +26,7 @@ _spec = importlib.util.spec_from_file_location("layout_coils", SCRIPT)
 lc = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(lc)
 
-LG = dict(w=8.0, s=2.5, d_out=220.0)
+LG = dict(w=8.0, s=5.0, d_out=220.0)
 
 
 def swept_turns(segments, layer, centre):
@@ -57,8 +57,8 @@ def test_lg_turns_sense_and_order(turns):
     assert layers == ["TopMetal2"] * n2 + ["TopMetal1"] * (len(layers) - n2)
     for a, b in zip(segments, segments[1:]):
         assert (a[3], a[4]) == (b[1], b[2])
-    assert (segments[0][1], segments[0][2]) == (5.25, lc.LEAD_END)     # (w + s)/2 east
-    assert (segments[-1][3], segments[-1][4]) == (-5.25, lc.LEAD_END)
+    assert (segments[0][1], segments[0][2]) == (6.5, lc.LEAD_END)      # (w + s)/2 east
+    assert (segments[-1][3], segments[-1][4]) == (-6.5, lc.LEAD_END)
     # each layer winds `turns` clockwise (negative); the lead's offset adds under 1/100
     for layer in ("TopMetal2", "TopMetal1"):
         t = swept_turns(segments, layer, centre)
@@ -75,7 +75,7 @@ def test_lg_tracks_outer_size_and_stacking():
     flats = sorted({abs(s[1]) for s in segments
                     if s[1] == s[3] and min(s[2], s[4]) < yc < max(s[2], s[4])})
     assert flats[-1] + LG["w"] / 2 == pytest.approx(LG["d_out"] / 2, abs=1e-9)
-    assert [round(b - a, 6) for a, b in zip(flats, flats[1:])] == [10.5] * (len(flats) - 1)
+    assert [round(b - a, 6) for a, b in zip(flats, flats[1:])] == [13.0] * (len(flats) - 1)
     assert len(flats) == 4          # floor(turns) + 1 tracks
     # TopMetal1 is TopMetal2 mirrored about x = 0: the same tracks, under it
     tm2 = {(s[1], s[2], s[3], s[4]) for s in segments if s[0] == "TopMetal2"}
@@ -97,29 +97,38 @@ def test_lg_half_turn_length():
     half_perimeter = 8 * r * (math.sqrt(2) - 1)
     lead = (lc.MARGIN + LG["w"] / 2) - lc.LEAD_END
     length = sum(math.hypot(s[3] - s[1], s[4] - s[2]) for s in segments if s[0] == "TopMetal2")
-    assert length == pytest.approx(lead + half_perimeter + 5.25, rel=5e-4)
+    assert length == pytest.approx(lead + half_perimeter + 6.5, rel=5e-4)
 
 
 @pytest.mark.parametrize("w, count", [(2, 1), (5, 4), (8, 16), (10, 25)])
 def test_lg_vias_from_tv2_rules(w, count):
     # 0.9 um vias, 1.06 um apart, 0.5 um inside: floor((w - 1 + 1.06) / 1.96) a side
-    _, vias = lc.lg_segments(w=w, s=2.5, d_out=220, turns=1)
+    _, vias = lc.lg_segments(w=w, s=5, d_out=220, turns=1)
     assert vias[0][3] == count
 
 
 @pytest.mark.parametrize("args, says", [
-    (dict(w=8, s=2.5, d_out=220, turns=0), "turns"),
-    (dict(w=8, s=2.5, d_out=220, turns=1.25), "turns"),
+    (dict(w=8, s=5, d_out=220, turns=0), "turns"),
+    (dict(w=8, s=5, d_out=220, turns=1.25), "turns"),
     (dict(w=1.9, s=2.5, d_out=220, turns=1), "TM2.a"),
     (dict(w=8, s=1.5, d_out=220, turns=1), "TM2.b"),
-    (dict(w=30, s=2.5, d_out=300, turns=1), "Slt.c"),
-    (dict(w=8, s=2.5, d_out=350, turns=1), "GFil.i"),
-    (dict(w=8.005, s=2.5, d_out=220, turns=1), "grid"),
-    (dict(w=8, s=2.5, d_out=220, turns=9), "fit"),
+    (dict(w=8, s=2.5, d_out=220, turns=1), "TM2.bR"),
+    (dict(w=5.01, s=4.995, d_out=220, turns=1), "TM2.bR"),
+    (dict(w=30, s=5, d_out=300, turns=1), "Slt.c"),
+    (dict(w=8, s=5, d_out=350, turns=1), "GFil.i"),
+    (dict(w=8.005, s=5, d_out=220, turns=1), "grid"),
+    (dict(w=8, s=5, d_out=220, turns=9), "fit"),
 ])
 def test_lg_refuses(args, says):
     with pytest.raises(lc.CoilError, match=says):
         lc.lg_segments(**args)
+
+
+@pytest.mark.parametrize("w, s", [(5, 2.5), (8, 5), (2, 2)])
+def test_lg_takes_the_wide_space_rule_at_its_bounds(w, s):
+    """TM2.bR binds above 5 um of width and is met at 5 um of space."""
+    segments, _ = lc.lg_segments(w=w, s=s, d_out=220, turns=1)
+    assert segments
 
 
 # ---- the table ----------------------------------------------------------------------
@@ -242,9 +251,11 @@ def test_check_fails_without_one_tm1_piece(built, tmp_path):
 def test_check_fails_on_a_shrunk_via_array(built, tmp_path):
     coil = lc.read_table(str(TABLE))["lgs"]
     _, vias = lc.lg_segments(coil["w"], coil["s"], coil["d_out"], coil["turns"])
-    run = check(planted(built, tmp_path, vias=[v[:3] + (9,) for v in vias]))
+    side = math.isqrt(vias[0][3]) - 1          # one row and column fewer
+    assert side >= 1
+    run = check(planted(built, tmp_path, vias=[v[:3] + (side * side,) for v in vias]))
     assert run.returncode == 1
-    assert "9 TopVia2" in run.stdout
+    assert f"{side * side} TopVia2" in run.stdout
 
 
 def test_check_fails_without_tm1(built, tmp_path):
