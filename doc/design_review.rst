@@ -580,7 +580,8 @@ and results below.
 7. Findings of the coils plan
 -----------------------------
 
-One review of the plan for drawing the coils and the on-chip Lg found five faults. "The coils
+One review of the plan for drawing the coils and the on-chip Lg found five faults (C1 to C5);
+C6 was found on the drawn Lg after its sign-off. "The coils
 runs" are ``signoff run signoff/nilda_coils.toml`` (board Lg, 2026-12-25 08:27 UTC) and
 ``signoff run signoff/nilda_coils.toml -D lg=onchip`` (drawn Lg on chip, 08:30 UTC) on the
 sources of commit bde0cb1, the core extracted with its wiring resistance; both ended SIGNOFF
@@ -637,9 +638,10 @@ through the coil bench (bench/coil.sp).
      - Unit tests (tests/test_inductor.py: Grover's bar and filaments, Greenhouse against
        Mohan's expression, the kit's drawn PCell, the kit's own EM result of a 2-turn octagon);
        the Lg's NF cost at every corner (the coils runs).
-     - Drawn Lg: 5.09 ohm at DC, 7.59 ohm at 2.45 GHz, Q 9.1 at tt (8.4 at 85 C). The kit's EM
-       case: Q 10.6 against its 12.6 (conservative, within the test's 20%); no published
-       measured spiral was found to type in. NF cost of the on-chip Lg 0.75 to 1.26 dB. Pass.
+     - Drawn Lg (w 7.8, s 5 um since C6): 6.58 ohm at DC, 8.24 ohm at 2.45 GHz, Q 9.3 at tt
+       (8.4 at 85 C). The kit's EM case: Q 10.6 against its 12.6 (conservative, within the
+       test's 20%); no published measured spiral was found to type in. NF cost of the on-chip Lg
+       0.70 to 1.24 dB (the coils runs of 2026-12-26 15:21 UTC, commit 210dadb). Pass.
    * - C4
      - The Lg variant was not judged on stability, and a useful dual-layer Lg resonates inside
        the sweep.
@@ -648,7 +650,8 @@ through the coil bench (bench/coil.sp).
        place; its self-resonance cannot be put above 12 GHz at 9.8 nH on two layers, so mu is
        shown through it.
      - sp in the on-chip variant at every corner (the coils runs); the coil bench's lg_srf_ghz.
-     - Self-resonance 6.09 to 6.11 GHz; least mu 1.0085 to 1.0087 over 0.1 to 10 GHz. Pass.
+     - Self-resonance 6.64 to 6.67 GHz; least mu 1.0083 to 1.0084 over 0.1 to 10 GHz (the coils
+       runs of 2026-12-26 15:21 UTC, commit 210dadb). Pass.
    * - C5
      - The kit's LVS deck would read a dual-layer Lg as a one-turn ring of about 0.35 nH.
      - medium
@@ -661,8 +664,30 @@ through the coil bench (bench/coil.sp).
        tests/test_coils_layout.py (a cut TopMetal1 piece, a shrunk via array, a missing layer,
        an IND marker, a table that differs from the GDS).
      - DRC clean; the check passes on the build (XOR with the rebuilt segments under 0.01% of
-       each layer's area, 25 of 25 vias) and fails on every planted difference. SIGNOFF OPEN,
+       each layer's area, 16 of 16 vias) and fails on every planted difference. SIGNOFF OPEN,
        with its three 'tool:' rows. Open (tool).
+   * - C6
+     - Found after sign-off on a clean checkout of commit 5200553: the drawn Lg, w 10 um at
+       s 2.5 um, broke the kit's TM2.bR (5 um beside a TopMetal2 line wider than 5 um over a
+       parallel run of more than 50 um) in 11 places, flats and diagonals. The sign-off's DRC
+       reported none: the kit's deck, run on a test cell, reports a wide bar beside a narrow one
+       and not two wide bars side by side, and the Lg has no IND marker, under which the deck
+       waives the rule.
+     - medium
+     - The windings 5 um apart at w 7.8 um in the same 240 um outer size and 2.5 turns a layer
+       (layout/coils.toml): 9.78 nH at 2.45 GHz against 9.83, Q 9.3 against 9.1 at tt,
+       self-resonance 6.7 against 6.1 GHz, a 4 x 4 TopVia2 array. layout/coils.py refuses a Lg
+       wider than 5 um at a space under 5 um (doc/failures.md 51). The own rule script stays
+       unwritten (rule_script in signoff/pending, with the deck's behaviour).
+     - A one-off TM2.bR measurement of the cell in KLayout (2026-12-26): 11 pairs on the old
+       drawing, at the places found, 0 on the new; ``signoff run signoff/nilda_lgs.toml``
+       (15:33 UTC); tests/test_coils_layout.py (w 8 at s 2.5 and w 5.01 at s 4.995 refused, w 5 at
+       s 2.5 and w 8 at s 5 drawn); the coils runs of 2026-12-26 15:21 UTC (commit 210dadb),
+       and the on-chip variant's run on commit 5200553, the old Lg (15:29 UTC).
+     - 0 TM2.bR pairs; DRC clean, SIGNOFF OPEN on its three 'tool:' rows as before; the tests
+       pass; both variants SIGNOFF PASS, the on-chip one with S21 19.40 to 22.15 dB, S11 -18.14
+       to -14.88 dB and NF 1.79 to 3.01 dB (0.01 to 0.04 dB better than with the old Lg, S11
+       0.25 to 0.64 dB less deep). Pass.
 
 8. Findings of the fifth round
 ------------------------------

@@ -299,35 +299,36 @@ Lg as a dual-layer octagon, TopMetal2 over TopMetal1 in series, drawn by layout/
 models are computed from the drawn segments by size/inductor.py (Greenhouse sum of Grover's
 partial inductances, the ITF's sheet resistance with skin effect, current crowding and vias,
 the stack's capacitance, the substrate branch), and the coil bench reads them at 2.45 GHz and
-tt: Ls 1.30 nH, Q 8.0; Ld 3.73 nH, Q 7.7; Lo 4.52 nH, Q 8.9; Lg 9.83 nH, Q 9.1, self-resonance
-6.1 GHz. The macro above keeps the specification's coil model (one-port Q 4.16 at 3.7 nH), as
+tt: Ls 1.30 nH, Q 8.0; Ld 3.73 nH, Q 7.7; Lo 4.52 nH, Q 8.9; Lg 9.78 nH, Q 9.3, self-resonance
+6.7 GHz. The macro above keeps the specification's coil model (one-port Q 4.16 at 3.7 nH), as
 the specification fixes it. Two variants of the macro on the drawn coils, with their routes to
 the core and the couplings between the placed windings, are judged in signoff/nilda_coils.toml
 on the specification's S21, S11, NF, stability, power and power-down limits as the project's
 own rows, with the macro's met design budgets, each with the macro's core re-picked for the
-drawn coils (Cd 0.50 pF, Rd 184 ohm, Co 660 fF, and the stage 1 replica's Rsr at 93 ohm for the
-drawn Ls). The figures below are from `signoff run signoff/nilda_coils.toml` (board Lg,
-2026-12-25 08:27 UTC) and with `-D lg=onchip` (08:30 UTC) on the sources of commit bde0cb1,
-both SIGNOFF PASS, the core extracted with its wiring resistance (the datasheet's section 14
-gives every corner). The last CI run (2026-12-25 09:32 UTC, `.ci/run` on a clean clone of commit
-8ccd2d5) read the same figures at the precision quoted and ended SIGNOFF PASS on the macro, the
-core and both variants; it took 2,133 s, over the 30-minute aim on a busier machine (an earlier
-run with the variants in took 1,649 s; the datasheet's section 13).
+drawn coils (Cd 0.29 pF with the gain step's off branch on D1, Rd 184 ohm, Co 660 fF, and the
+stage 1 replica's Rsr at 93 ohm for the drawn Ls). The variants' figures below are from `signoff
+run signoff/nilda_coils.toml` (board Lg) and with `-D lg=onchip`, both started 2026-12-26 15:21
+UTC on the sources of commit 210dadb, both SIGNOFF PASS, the core extracted with its wiring
+resistance; the macro's are those of section 3.1 (CI run of commit f45ff3d). The datasheet's
+section 14 gives every corner.
 
 | figure, range over the five corners | macro (specified coils, board Lg) | drawn coils, board Lg | drawn coils, Lg on chip |
 |---|---|---|---|
-| S21 at 2.45 GHz | 20.25 to 22.22 dB | 20.36 to 22.88 dB | 19.55 to 22.30 dB |
-| S11, worst 2.40 to 2.48 GHz | -14.51 to -12.17 dB | -15.39 to -12.19 dB | -14.88 to -13.05 dB |
-| NF at 2.45 GHz | 1.07 to 1.65 dB | 1.05 to 1.74 dB | 1.80 to 2.99 dB |
-| least mu, 0.1 to 10 GHz | 1.0037 to 1.0041 | 1.0035 to 1.0039 | 1.0085 to 1.0087 |
-| supply power at tt | 9.32 mW | 9.67 mW | 9.67 mW |
+| S21 at 2.45 GHz | 20.02 to 21.90 dB | 20.09 to 22.56 dB | 19.40 to 22.15 dB |
+| S11, worst 2.40 to 2.48 GHz | -12.66 to -11.97 dB | -13.30 to -12.12 dB | -18.14 to -14.88 dB |
+| NF at 2.45 GHz | 1.11 to 1.70 dB | 1.10 to 1.79 dB | 1.79 to 3.01 dB |
+| least mu, 0.1 to 10 GHz | 1.0031 to 1.0036 | 1.0030 to 1.0034 | 1.0083 to 1.0084 |
+| supply power at tt | 9.31 mW | 9.66 mW | 9.66 mW |
 
-The on-chip Lg's noise cost, NF with it less NF with the board's Lg (Q 40), is 1.03 dB at tt,
-1.23 at ss_hot, 0.75 at ss_cold, 0.77 at ff_cold and 1.26 dB at ff_hot. Its self-resonance lies
+The on-chip Lg's noise cost, NF with it less NF with the board's Lg (Q 40), is 0.98 dB at tt,
+1.20 at ss_hot, 0.70 at ss_cold, 0.72 at ff_cold and 1.24 dB at ff_hot. Its self-resonance lies
 inside the stability sweep, and mu stays above 1 through it. The board-Lg variant wakes in 55.6
-ns at tt (`make coils-wake`, 2026-12-25 08:37 UTC, commit bde0cb1). The Lg's cell is clean in
-the kit's DRC (`signoff run signoff/nilda_lgs.toml`, SIGNOFF OPEN), but the kit has no device
-for a dual-layer winding: its LVS, extraction and own bench stand open as 'tool:' rows in
+ns at tt (`make coils-wake`, 2026-12-25 08:37 UTC, commit bde0cb1, before the gain step). The
+Lg's windings are 5 um apart, as the kit's TM2.bR asks beside TopMetal2 lines wider than 5 um
+over runs of more than 50 um (the kit's deck waives the rule under an IND marker, which the Lg
+has not), and layout/coils.py refuses a narrower space. The Lg's cell is clean in the kit's DRC
+(`signoff run signoff/nilda_lgs.toml`, 2026-12-26 15:33 UTC, SIGNOFF OPEN), but the kit has no
+device for a dual-layer winding: its LVS, extraction and own bench stand open as 'tool:' rows in
 signoff/pending, and `layout/coils.py --check` compares its drawn metal with the model's
 segments.
 
@@ -410,7 +411,9 @@ variants' runs end SIGNOFF PASS, and the Lg cell's SIGNOFF OPEN. The list holds 
 rows of the Lg's cell (its LVS, its extraction and its own bench: the kit has no device for a
 dual-layer winding, section 3.2), and, under keys of the project's own that hold no check of
 the sign-off: the own script for LU.b and the wide-metal spacing rules, which is not written
-because the sign-off's DRC runs the kit's deck that holds exactly those rules; and the design
+(the kit's decks that the sign-off runs hold these rules, but their wide-metal checks do not
+report two wide lines side by side, which left the drawn Lg's first 2.5 um spaces unreported;
+section 3.2); and the design
 budgets that are missed (the stage 2 and bias currents, mu from 0.5 GHz and the wiring's cost
 in S21, in the variants as in the macro), and the low-gain mode's cost in the normal mode's
 S21 at tt (lowgain_normal_cost, section 3.4). The budgets that are met are the project's own budget_* rows

@@ -21,8 +21,8 @@ rest of the macro. A small wake sequencer (soft IP, SystemVerilog) runs in the r
 domain and drives EN and PRE. The macro uses the kit's sg13_lv MOS, cap_cmim and rppd only.
 Its coils are the specification's model of a shielded spiral; each also exists as a drawn cell
 (the kit's inductor2, and a dual-layer Lg on chip), and two variants of the macro built on them
-are signed off side by side in section 14: with the board's Lg NF reads 1.05 to 1.74 dB, and
-with the drawn Lg on chip 1.80 to 2.99 dB.
+are signed off side by side in section 14: with the board's Lg NF reads 1.10 to 1.79 dB, and
+with the drawn Lg on chip 1.79 to 3.01 dB (runs of 2026-12-26, with the gain step).
 
 Every figure below names its run and its source. "Extraction" is the Magic-extracted core with
 its wiring resistance and capacitance (as the locked limits set it), with the coils' pi model and
@@ -522,8 +522,12 @@ change that breaks one fails CI.
   variants simulate it from its model, and `layout/coils.py --check` compares its drawn metal
   with the model's segments.
 - rule_script: the specification asks for an own script that measures the kit's LU.b and
-  wide-metal spacing rules. It is not written, because the sign-off's DRC runs the kit's deck,
-  which holds exactly those rules, and the project writes no check that its sign-off makes.
+  wide-metal spacing rules. It is not written. The sign-off's DRC runs the kit's decks, which
+  hold these rules, but their wide-metal checks, run on a test cell, report a wide line beside
+  a narrow one and not two wide lines side by side: the drawn Lg's
+  2.5 um spaces went unreported until its windings were set 5 um apart (section 14.1;
+  doc/failures.md 51). A one-off measurement of TM2.bR on the drawn cells (2026-12-26) found no
+  other breach; Metal1 to Metal5 were not measured.
 
 The wake and release budgets with the PRE pulse (100 ns, 0.3 dB), S21 at tt within 16 to 22 dB,
 the stage 2 loop's margin with PRE high (65.6 deg at least against 60) and the NF cost of the
@@ -578,16 +582,17 @@ and Lo with the board's Lg, and the same with a drawn Lg on chip behind the RFIN
 signed off in signoff/nilda_coils.toml on the specification's S21, S11, NF, stability, power
 and power-down limits as the project's own rows, at every corner, with the variants' core
 extracted with its wiring resistance. The figures of this section are from "the coils runs":
-`signoff run signoff/nilda_coils.toml` (board Lg, 2026-12-25 08:27 UTC) and `signoff run
-signoff/nilda_coils.toml -D lg=onchip` (08:30 UTC) on the sources of commit bde0cb1, both
-SIGNOFF PASS, unless another run is named. The coils and their models are unchanged since
-commit a6e9e1b.
+`signoff run signoff/nilda_coils.toml` (board Lg) and `signoff run signoff/nilda_coils.toml -D
+lg=onchip`, both started 2026-12-26 15:21 UTC on the sources of commit 210dadb (the core with
+the gain step, the Lg at TM2.bR's space), both SIGNOFF PASS, unless another run is named. Ls,
+Ld and Lo and their models are unchanged since commit a6e9e1b; the Lg and its model since
+commit 210dadb.
 
 ### 14.1 The coils
 
 Ls, Ld and Lo are the kit's inductor2 PCell (octagonal TopMetal2 winding, TopMetal1 underpass,
 no shield). The Lg is a dual-layer octagon drawn by layout/coils.py: TopMetal2 winds in, a
-5 x 5 TopVia2 array drops at the centre, and TopMetal1 winds out under it in the same sense, so
+4 x 4 TopVia2 array drops at the centre, and TopMetal1 winds out under it in the same sense, so
 that both leads leave at the outer edge. Each is a cell of its own with an open ring of
 substrate ties. The figures are the model's (size/inductor.py: Greenhouse sum of Grover's
 partial inductances over the drawn segments; sheet resistance of the kit's typical ITF with the
@@ -603,13 +608,17 @@ segments; size/tables/drawn_coils.txt gives the same from the model directly). Q
 | Ls | inductor2, w 10 um, s 2.1 um, d 146 um, 2 turns | 1.30 nH | 8.0, 7.1, 9.5 | 1.69 / 2.38 ohm | 32.5 GHz | 260 x 270 um |
 | Ld | inductor2, w 6 um, s 2.1 um, d 112 um, 4 turns | 3.73 nH | 7.7, 6.8, 9.0 | 5.01 / 6.49 ohm | 15.1 GHz | 243 x 253 um |
 | Lo | inductor2, w 8 um, s 2.1 um, d 134 um, 4 turns | 4.52 nH | 8.9, 8.1, 10.2 | 4.19 / 6.19 ohm | 12.3 GHz | 281 x 291 um |
-| Lg | dual layer, w 10 um, s 2.5 um, 240 um outer, 2.5 turns a layer | 9.83 nH | 9.1, 8.4, 10.1 | 5.09 / 7.59 ohm | 6.1 GHz | 310 x 320 um |
+| Lg | dual layer, w 7.8 um, s 5 um, 240 um outer, 2.5 turns a layer | 9.78 nH | 9.3, 8.4, 10.5 | 6.58 / 8.24 ohm | 6.7 GHz | 310 x 320 um |
 
 The specified coil's one-port Q is 4.16 at 3.7 nH (section 5); the drawn coils read 7 to 10. The
 Lg's self-resonance lies inside the stability sweep: a dual-layer winding of this inductance
 cannot be put above 12 GHz (its two layers are 2.8 um apart), so the on-chip variant holds the
-stability row through it. The Lg's inductance at 2.45 GHz (9.83 nH) is above its DC value
-(8.26 nH) for the same reason.
+stability row through it. The Lg's inductance at 2.45 GHz (9.78 nH) is above its DC value
+(8.43 nH) for the same reason. Its windings are 5 um apart: the kit's TM2.bR asks 5 um beside a
+TopMetal2 line wider than 5 um over a parallel run of more than 50 um and waives it only under
+an IND marker, which the Lg has not, and layout/coils.py refuses a Lg wider than 5 um at a
+smaller space. At TM2.bR's space a 7.8 um track in the same outer size gives back the
+inductance of the first drawing's 10 um track at 2.5 um, at a higher Q (doc/failures.md 51).
 
 Each coil cell is clean in the kit's DRC. Ls, Ld and Lo match in the kit's LVS as
 `XL1 P M VSS inductor2 w=... s=... d=... nr_r=...`, and their extraction is the project's own
@@ -618,11 +627,11 @@ as the cell's wiring, since Magic extracts no inductance. The Lg has no device i
 LVS, its extraction and a bench of its own cell stand open as 'tool:' rows (section 12), the
 variants simulate it from its schematic model, and `layout/coils.py --check` compares the drawn
 metal and vias with the segments the model is computed from (XOR under 0.01% of each layer's
-area, 25 of 25 vias; make coils at commit a6e9e1b).
+area, 16 of 16 vias; make coils at commit 210dadb).
 
 ### 14.2 Floorplan, routes and couplings
 
-The picture below (`make coils-png`, commit a6e9e1b) shows the variants' floorplan: the
+The picture below (`make coils-png`, commit 210dadb) shows the variants' floorplan: the
 variants' core at the bottom, Lg, Ls, Ld and Lo from west to east above it, and each coil's
 TopMetal2 routes, 10 um wide, from its leads to the core's ports. The routes are modelled, not
 drawn as a cell: netlist/coils/routes.sp gives each its resistance, partial inductance, mutual
@@ -645,10 +654,10 @@ lines in the variants' decks. Lo is 342 um from Ls and 613 um from the Lg.
 |---|---|---|---|
 | Ls-Ld | 81 um | -23.4 pH | -0.0116 |
 | Ld-Lo | 88 um | -41.3 pH | -0.0111 |
-| Ls-Lg | 80 um | -40.8 pH | -0.0132 |
+| Ls-Lg | 80 um | -41.6 pH | -0.0133 |
 | Ls-Lo | 342 um | -3.1 pH | -0.0014 |
-| Ld-Lg | 352 um | -7.6 pH | -0.0015 |
-| Lo-Lg | 613 um | -3.2 pH | -0.0006 |
+| Ld-Lg | 352 um | -7.7 pH | -0.0015 |
+| Lo-Lg | 613 um | -3.3 pH | -0.0006 |
 
 At tt the couplings raise S21 by 0.22 dB (board Lg) and 0.43 dB (on-chip Lg), and S12 at
 2.45 GHz reads -51.9 and -50.8 dB with them against -54.5 and -55.5 dB without (sp at tt on a
@@ -657,35 +666,37 @@ macro reads -53.9 dB).
 
 ### 14.3 The variants at every corner
 
-The macro's column repeats its sign-off run (section 5); the variants' are the coils runs.
-Each variant has its own core: the macro's, with Cd 0.50 pF (0.63 pF), Rd 184 ohm (481 ohm)
-and Co 660 fF (875 fF) re-picked for the drawn Ld and Lo, and the stage 1 replica's Rsr at 93
-ohm (167 ohm) for the drawn Ls's 1.85 ohm of DC resistance (netlist/coils/nilda_tank.sp,
-nilda_stage2.sp and nilda_bias.sp; doc/failures.md 37 and 41), 44,774 um2 drawn.
+The macro's column is `signoff sim signoff/nilda.toml sp noise supply` (2026-12-26 15:34 UTC,
+the same sources, extraction; its figures are those of the CI run in README 3.1); the variants'
+are the coils runs. Each variant has its own core: the macro's, with Cd 0.29 pF (0.41 pF), Rd
+184 ohm (481 ohm) and Co 660 fF (875 fF) re-picked for the drawn Ld and Lo, and the stage 1
+replica's Rsr at 93 ohm (167 ohm) for the drawn Ls's 1.85 ohm of DC resistance
+(netlist/coils/nilda_tank.sp, nilda_stage2.sp and nilda_bias.sp; doc/failures.md 37, 41 and
+48), 56,474 um2 drawn.
 
 | figure | corner | macro (specified coils, board Lg) | drawn coils, board Lg | drawn coils, Lg on chip |
 |---|---|---|---|---|
-| S21 at 2.45 GHz | tt | 21.44 dB | 21.76 dB | 21.00 dB |
-| | ss_hot | 20.25 dB | 20.36 dB | 19.55 dB |
-| | ss_cold | 21.28 dB | 22.88 dB | 22.30 dB |
-| | ff_cold | 22.22 dB | 22.81 dB | 22.15 dB |
-| | ff_hot | 21.30 dB | 20.48 dB | 19.59 dB |
-| S11, worst 2.40 to 2.48 GHz | tt | -13.61 dB | -14.03 dB | -14.02 dB |
-| | ss_hot | -13.73 dB | -13.85 dB | -14.38 dB |
-| | ss_cold | -14.51 dB | -15.39 dB | -14.88 dB |
-| | ff_cold | -12.85 dB | -13.40 dB | -13.66 dB |
-| | ff_hot | -12.17 dB | -12.19 dB | -13.05 dB |
-| NF at 2.45 GHz | tt | 1.36 dB | 1.40 dB | 2.43 dB |
-| | ss_hot | 1.65 dB | 1.73 dB | 2.97 dB |
-| | ss_cold | 1.08 dB | 1.05 dB | 1.80 dB |
-| | ff_cold | 1.07 dB | 1.06 dB | 1.84 dB |
-| | ff_hot | 1.63 dB | 1.74 dB | 2.99 dB |
-| least mu, 0.1 to 10 GHz | all | 1.0037 to 1.0041 | 1.0035 to 1.0039 | 1.0085 to 1.0087 |
-| S22 at 2.45 GHz | all | -20.24 to -13.64 dB | -14.44 to -10.62 dB | -14.53 to -10.55 dB |
-| stage 1 current | all | 4.34 to 5.40 mA | 4.68 to 5.62 mA | 4.68 to 5.62 mA |
-| stage 2 current | all | 2.12 to 3.14 mA | 2.14 to 3.17 mA | 2.14 to 3.17 mA |
-| supply power enabled | tt | 9.32 mW | 9.67 mW | 9.67 mW |
-| power-down current | worst (ff_hot) | 0.63 uA | 0.63 uA | 0.63 uA |
+| S21 at 2.45 GHz | tt | 21.14 dB | 21.48 dB | 20.83 dB |
+| | ss_hot | 20.02 dB | 20.09 dB | 19.40 dB |
+| | ss_cold | 21.04 dB | 22.56 dB | 22.15 dB |
+| | ff_cold | 21.90 dB | 22.56 dB | 22.01 dB |
+| | ff_hot | 20.99 dB | 20.25 dB | 19.41 dB |
+| S11, worst 2.40 to 2.48 GHz | tt | -12.66 dB | -13.13 dB | -16.43 dB |
+| | ss_hot | -12.18 dB | -12.30 dB | -16.71 dB |
+| | ss_cold | -12.65 dB | -13.11 dB | -18.14 dB |
+| | ff_cold | -12.63 dB | -13.30 dB | -16.13 dB |
+| | ff_hot | -11.97 dB | -12.12 dB | -14.88 dB |
+| NF at 2.45 GHz | tt | 1.41 dB | 1.44 dB | 2.43 dB |
+| | ss_hot | 1.70 dB | 1.79 dB | 2.99 dB |
+| | ss_cold | 1.12 dB | 1.10 dB | 1.79 dB |
+| | ff_cold | 1.11 dB | 1.10 dB | 1.82 dB |
+| | ff_hot | 1.67 dB | 1.78 dB | 3.01 dB |
+| least mu, 0.1 to 10 GHz | all | 1.0031 to 1.0036 | 1.0030 to 1.0034 | 1.0083 to 1.0084 |
+| S22 at 2.45 GHz | all | -20.99 to -13.26 dB | -14.37 to -10.35 dB | -14.65 to -10.34 dB |
+| stage 1 current | all | 4.33 to 5.39 mA | 4.67 to 5.61 mA | 4.67 to 5.61 mA |
+| stage 2 current | all | 2.11 to 3.13 mA | 2.13 to 3.17 mA | 2.13 to 3.17 mA |
+| supply power enabled | tt | 9.31 mW | 9.66 mW | 9.66 mW |
+| power-down current | worst (ff_hot) | 0.66 uA | 0.66 uA | 0.66 uA |
 
 Every row of the variants holds at every corner (limits: S21 at least 12 dB, S11 at most -8 dB,
 NF at most 4.5 dB, mu above 1, 12 mW at tt, 5 uA), and so do the macro's design budgets that the
@@ -700,9 +711,9 @@ Lo, from the coils runs:
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| NF cost of the on-chip Lg | 1.03 dB | 1.23 dB | 0.75 dB | 0.77 dB | 1.26 dB |
+| NF cost of the on-chip Lg | 0.98 dB | 1.20 dB | 0.70 dB | 0.72 dB | 1.24 dB |
 
-The Lg's series resistance at 2.45 GHz (7.6 ohm in the model, 8.4 to 10.1 of Q over
+The Lg's series resistance at 2.45 GHz (8.2 ohm in the model, 8.4 to 10.5 of Q over
 temperature) and its route (0.4 ohm) sit in series with the 50 ohm source ahead of M1, and with
 the pad at the source the series branch needs a larger Lg (9.8 nH) than the board's 8.2 nH.
 

@@ -596,3 +596,18 @@ two keepers of 0.15 by 10 um, Mkq from Q to VDD and Mkg from GB to VSS, each abo
 first both on in both modes. The model bench then ran at ss_cold (20:00 UTC). In the low-gain mode Mkg
 carries S1's 20 mV to VSS, and the mode draws 0.03 uW more than the normal mode at ss_cold
 (bench/low_dc.sp, power_delta_uw), a ratio of 1.000004. The CI run of commit e32bb38 (20:01 UTC) then read a ratio of 1.00001 at ff_cold, over its row; with Mkg's gate on LGB, so that it is off in the low-gain mode, the mode draws 0.0005 to 0.0066 uW more than the normal mode, the three inverters' leakage in their other state (20:33 UTC).
+
+## 51. The drawn Lg's windings broke TM2.bR
+
+The drawn Lg (w 10 um, s 2.5 um, 240 um outer, 2.5 turns a layer) had 11 parallel runs 2.5 um
+apart, flats and diagonals, where the kit's TM2.bR asks 5 um beside a TopMetal2 line wider than
+5 um over a run of more than 50 um. The sign-off's DRC passed it: the kit's deck waives the
+rule under an IND marker, which the Lg has not (its LVS deck would read an IND-marked winding as
+one turn), and its check reports a wide line beside a narrow one but not two wide lines side by
+side (a test cell, run_drc.py --table=topmetal2, 2026-12-26). Fix: s 5 um, with w cut to 7.8 um
+to keep the same outer size and inductance; the wider space also lowers the winding's proximity
+loss. By the model (size/inductor.py, at tt): 9.78 nH at 2.45 GHz against 9.83, Q 9.28 against
+9.08, self-resonance 6.66 against 6.10 GHz; w 10 at s 5 would have read 8.84 nH, and 8 um
+9.70 nH. layout/coils.py now refuses a Lg wider than 5 um at a space under 5 um. In the on-chip
+variant (RC extraction, every corner, 2026-12-26) NF reads 0.01 to 0.04 dB lower and S11 0.25
+to 0.64 dB less deep (-14.88 dB at worst).
