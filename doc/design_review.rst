@@ -687,7 +687,9 @@ through the coil bench (bench/coil.sp).
      - 0 TM2.bR pairs; DRC clean, SIGNOFF OPEN on its three 'tool:' rows as before; the tests
        pass; both variants SIGNOFF PASS, the on-chip one with S21 19.40 to 22.15 dB, S11 -18.14
        to -14.88 dB and NF 1.79 to 3.01 dB (0.01 to 0.04 dB better than with the old Lg, S11
-       0.25 to 0.64 dB less deep). Pass.
+       0.25 to 0.64 dB less deep). The CI run of commit 5d0735a (2026-12-26 15:40 UTC, clean
+       clone) read the same and ended SIGNOFF PASS on the macro, the core and both variants.
+       Pass.
 
 8. Findings of the fifth round
 ------------------------------

@@ -309,8 +309,12 @@ drawn coils (Cd 0.29 pF with the gain step's off branch on D1, Rd 184 ohm, Co 66
 stage 1 replica's Rsr at 93 ohm for the drawn Ls). The variants' figures below are from `signoff
 run signoff/nilda_coils.toml` (board Lg) and with `-D lg=onchip`, both started 2026-12-26 15:21
 UTC on the sources of commit 210dadb, both SIGNOFF PASS, the core extracted with its wiring
-resistance; the macro's are those of section 3.1 (CI run of commit f45ff3d). The datasheet's
-section 14 gives every corner.
+resistance; the macro's are those of section 3.1 (CI run of commit f45ff3d). The CI run of
+2026-12-26 15:40 UTC (`.ci/run` on a clean clone of commit 5d0735a, empty HOME) read the same
+figures at the precision quoted and ended SIGNOFF PASS on the macro, the core and both
+variants, every planted fault caught; it took 1,873 s, over the 30-minute aim: its three
+longest decks (wake, low_compression, model), unchanged since commit f45ff3d, read 22 to 26% more
+CPU time than in that commit's run (the wake deck 66.0 run-minutes against 54.1). The datasheet's section 14 gives every corner.
 
 | figure, range over the five corners | macro (specified coils, board Lg) | drawn coils, board Lg | drawn coils, Lg on chip |
 |---|---|---|---|
