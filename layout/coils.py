@@ -76,8 +76,9 @@ LEAD_END = -1.0 - LEAD   # y of both leads' ends: where the PCell's carried lead
 TM2_MIN_W, TM2_MIN_S = 2.0, 2.0     # TM2.a, TM2.b (TM1.a/b, 1.64, are looser)
 # TM2.bR: 5 um space beside a TopMetal2 line wider than 5 um over a parallel
 # run of more than 50 um. The kit's deck waives it under an IND marker, which
-# Lg has not; a winding wider than TM2_WIDE_W is held to TM2_WIDE_S on every
-# side, whatever its runs (its flats are longer than 50 um at any useful size)
+# Lg has not; a winding whose drawn pieces, the diagonals' included, are wider
+# than TM2_WIDE_W is held to TM2_WIDE_S on every side, whatever its runs (its
+# flats are longer than 50 um at any useful size)
 TM2_WIDE_W, TM2_WIDE_S = 5.0, 5.0
 SLIT_W = 30.0                       # Slt.c: widest metal without slits
 FILL_BLOCK_MAX = 400.0              # GFil.i: largest GatPoly:nofill bounding box
@@ -166,9 +167,9 @@ def read_table(path=TABLE):
 def lg_check_sizes(w, s, d_out, where="lg"):
     if w < TM2_MIN_W or s < TM2_MIN_S:
         raise CoilError(f"{where}: w and s must be at least {TM2_MIN_W:g} and {TM2_MIN_S:g} um (TM2.a, TM2.b)")
-    if w > TM2_WIDE_W + 1e-9 and s < TM2_WIDE_S - 1e-9:
-        raise CoilError(f"{where}: s {s:g} beside a w {w:g} winding, wider than {TM2_WIDE_W:g} um, "
-                        f"must be at least {TM2_WIDE_S:g} um (TM2.bR)")
+    if lg_diagonal_width(w) > TM2_WIDE_W + 1e-9 and s < TM2_WIDE_S - 1e-9:
+        raise CoilError(f"{where}: s {s:g} beside a w {w:g} winding (diagonals {lg_diagonal_width(w):.4f}), "
+                        f"wider than {TM2_WIDE_W:g} um, must be at least {TM2_WIDE_S:g} um (TM2.bR)")
     if not (on_grid(w, 2 * GRID) and on_grid(s, GRID) and on_grid(d_out, 2 * GRID)):
         raise CoilError(f"{where}: w and d_out must be on a 10 nm grid and s on 5 nm")
     if lg_diagonal_width(w) > SLIT_W:

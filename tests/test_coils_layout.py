@@ -114,6 +114,7 @@ def test_lg_vias_from_tv2_rules(w, count):
     (dict(w=8, s=1.5, d_out=220, turns=1), "TM2.b"),
     (dict(w=8, s=2.5, d_out=220, turns=1), "TM2.bR"),
     (dict(w=5.01, s=4.995, d_out=220, turns=1), "TM2.bR"),
+    (dict(w=5, s=2.5, d_out=220, turns=1), "TM2.bR"),     # its diagonals are 5.006 um wide
     (dict(w=30, s=5, d_out=300, turns=1), "Slt.c"),
     (dict(w=8, s=5, d_out=350, turns=1), "GFil.i"),
     (dict(w=8.005, s=5, d_out=220, turns=1), "grid"),
@@ -124,9 +125,11 @@ def test_lg_refuses(args, says):
         lc.lg_segments(**args)
 
 
-@pytest.mark.parametrize("w, s", [(5, 2.5), (8, 5), (2, 2)])
+@pytest.mark.parametrize("w, s", [(4.99, 2.5), (8, 5), (2, 2)])
 def test_lg_takes_the_wide_space_rule_at_its_bounds(w, s):
-    """TM2.bR binds above 5 um of width and is met at 5 um of space."""
+    """TM2.bR binds above 5 um of drawn width (w 4.99 draws its diagonals
+    4.992 um wide) and is met at 5 um of space."""
+    assert lc.lg_diagonal_width(4.99) <= 5.0 < lc.lg_diagonal_width(5.0)
     segments, _ = lc.lg_segments(w=w, s=s, d_out=220, turns=1)
     assert segments
 

@@ -4,7 +4,7 @@
 > mode (the LOWGAIN pin and the gain-step network netlist/nilda_gain.sp, README 3.4). Its
 > off branches load D1 and G1, so Cd (0.41 pF) and Cex (7 fF) were re-picked, and the RF band
 > of the drawn core was raised (270 by 215 um). This datasheet's figures are still those of the
-> runs each names, on the core before the gain step; against them the normal mode at tt reads
+> runs each names, on the core before the gain step (section 14's are after it); against them the normal mode at tt reads
 > 0.14 dB less S21, 0.03 dB more NF and about 1 dB less return loss on the RC extraction
 > (doc/failures.md 48 and 49). README 3.1 gives every row from the CI run of the current
 > design. The low-gain mode's own datasheet section, with its model, is not written yet.
@@ -617,8 +617,7 @@ stability row through it. The Lg's inductance at 2.45 GHz (9.78 nH) is above its
 (8.43 nH) for the same reason. Its windings are 5 um apart: the kit's TM2.bR asks 5 um beside a
 TopMetal2 line wider than 5 um over a parallel run of more than 50 um and waives it only under
 an IND marker, which the Lg has not, and layout/coils.py refuses a Lg wider than 5 um at a
-smaller space. At TM2.bR's space a 7.8 um track in the same outer size gives back the
-inductance of the first drawing's 10 um track at 2.5 um, at a higher Q (doc/failures.md 51).
+smaller space (doc/failures.md 51).
 
 Each coil cell is clean in the kit's DRC. Ls, Ld and Lo match in the kit's LVS as
 `XL1 P M VSS inductor2 w=... s=... d=... nr_r=...`, and their extraction is the project's own
