@@ -677,18 +677,20 @@ through the coil bench (bench/coil.sp).
      - The windings 5 um apart at w 7.8 um in the same 240 um outer size and 2.5 turns a layer
        (layout/coils.toml): 9.78 nH at 2.45 GHz against 9.83, Q 9.3 against 9.1 at tt,
        self-resonance 6.7 against 6.1 GHz, a 4 x 4 TopVia2 array. layout/coils.py refuses a Lg
-       wider than 5 um at a space under 5 um (doc/failures.md 51). The own rule script stays
+       whose drawn pieces, diagonals included, are wider than 5 um at a space under 5 um
+       (doc/failures.md 51). The own rule script stays
        unwritten (rule_script in signoff/pending, with the deck's behaviour).
      - A one-off TM2.bR measurement of the cell in KLayout (2026-12-26): 11 pairs on the old
        drawing, at the places found, 0 on the new; ``signoff run signoff/nilda_lgs.toml``
-       (15:33 UTC); tests/test_coils_layout.py (w 8 at s 2.5 and w 5.01 at s 4.995 refused, w 5 at
-       s 2.5 and w 8 at s 5 drawn); the coils runs of 2026-12-26 15:21 UTC (commit 210dadb),
+       (15:33 UTC); tests/test_coils_layout.py (w 8 and w 5, whose diagonals are 5.006 um wide, at
+       s 2.5 and w 5.01 at s 4.995 refused; w 4.99 at s 2.5 and w 8 at s 5 drawn); the coils runs of 2026-12-26 15:21 UTC (commit 210dadb),
        and the on-chip variant's run on commit 5200553, the old Lg (15:29 UTC).
      - 0 TM2.bR pairs; DRC clean, SIGNOFF OPEN on its three 'tool:' rows as before; the tests
        pass; both variants SIGNOFF PASS, the on-chip one with S21 19.40 to 22.15 dB, S11 -18.14
        to -14.88 dB and NF 1.79 to 3.01 dB (0.01 to 0.04 dB better than with the old Lg, S11
-       0.25 to 0.64 dB less deep). The CI run of commit 5d0735a (2026-12-26 15:40 UTC, clean
-       clone) read the same and ended SIGNOFF PASS on the macro, the core and both variants.
+       0.25 to 0.64 dB less deep). The CI runs of commits 5d0735a (2026-12-26 15:40 UTC) and 0955e8e (16:18 UTC), each on a
+       clean clone, read the same and ended SIGNOFF PASS on the macro, the core and both
+       variants, wake 43.9 to 86.9 ns and release 0.041 to 0.069 dB as before.
        Pass.
 
 8. Findings of the fifth round

@@ -310,11 +310,13 @@ stage 1 replica's Rsr at 93 ohm for the drawn Ls). The variants' figures below a
 run signoff/nilda_coils.toml` (board Lg) and with `-D lg=onchip`, both started 2026-12-26 15:21
 UTC on the sources of commit 210dadb, both SIGNOFF PASS, the core extracted with its wiring
 resistance; the macro's are those of section 3.1 (CI run of commit f45ff3d). The CI run of
-2026-12-26 15:40 UTC (`.ci/run` on a clean clone of commit 5d0735a, empty HOME) read the same
+2026-12-26 16:18 UTC (`.ci/run` on a clean clone of commit 0955e8e, empty HOME) read the same
 figures at the precision quoted and ended SIGNOFF PASS on the macro, the core and both
-variants, every planted fault caught; it took 1,873 s, over the 30-minute aim: its three
-longest decks (wake, low_compression, model), unchanged since commit f45ff3d, read 22 to 26% more
-CPU time than in that commit's run (the wake deck 66.0 run-minutes against 54.1). The datasheet's section 14 gives every corner.
+variants, every planted fault caught; it took 2,030 s and printed 208.9 run-minutes, over the
+30-minute aim and the 200 budgeted: its three longest decks, unchanged since commit f45ff3d,
+read more CPU time than in that commit's run (wake 68.6 run-minutes against 54.1,
+low_compression 43.7 against 31.7, model 25.0 against 21.0; an earlier run of the same decks at
+15:40 UTC, commit 5d0735a, took 1,873 s). The datasheet's section 14 gives every corner.
 
 | figure, range over the five corners | macro (specified coils, board Lg) | drawn coils, board Lg | drawn coils, Lg on chip |
 |---|---|---|---|

@@ -616,8 +616,8 @@ cannot be put above 12 GHz (its two layers are 2.8 um apart), so the on-chip var
 stability row through it. The Lg's inductance at 2.45 GHz (9.78 nH) is above its DC value
 (8.43 nH) for the same reason. Its windings are 5 um apart: the kit's TM2.bR asks 5 um beside a
 TopMetal2 line wider than 5 um over a parallel run of more than 50 um and waives it only under
-an IND marker, which the Lg has not, and layout/coils.py refuses a Lg wider than 5 um at a
-smaller space (doc/failures.md 51).
+an IND marker, which the Lg has not, and layout/coils.py refuses a Lg whose drawn pieces
+(the diagonals are up to 7 nm wider than w) are wider than 5 um at a smaller space (doc/failures.md 51).
 
 Each coil cell is clean in the kit's DRC. Ls, Ld and Lo match in the kit's LVS as
 `XL1 P M VSS inductor2 w=... s=... d=... nr_r=...`, and their extraction is the project's own

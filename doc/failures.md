@@ -608,6 +608,6 @@ side (a test cell, run_drc.py --table=topmetal2, 2026-12-26). Fix: s 5 um, with 
 to keep the same outer size and inductance; the wider space also lowers the winding's proximity
 loss. By the model (size/inductor.py, at tt): 9.78 nH at 2.45 GHz against 9.83, Q 9.28 against
 9.08, self-resonance 6.66 against 6.10 GHz; w 10 at s 5 would have read 8.84 nH, and 8 um
-9.70 nH. layout/coils.py now refuses a Lg wider than 5 um at a space under 5 um. In the on-chip
+9.70 nH. layout/coils.py now refuses a Lg whose drawn pieces, diagonals included, are wider than 5 um at a space under 5 um. In the on-chip
 variant (RC extraction, every corner, 2026-12-26) NF reads 0.01 to 0.04 dB lower and S11 0.25
 to 0.64 dB less deep (-14.88 dB at worst).
